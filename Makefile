@@ -1,0 +1,55 @@
+# ============================================================================
+# Makefile            build, simulate and sign off the readout column
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+CORNER    ?= tt
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists logic convert check test signoff pending clean
+
+all: netlists logic convert
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and an in-memory undo buffer when runs overlap
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	@test -s $@
+
+include rtl/logic.mk
+
+# ----------------------------------------------------------------------------
+# Main job: one line of each kind through the whole column
+# ----------------------------------------------------------------------------
+convert: netlists logic
+	signoff sim signoff/column.toml convert --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists logic
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+Whole column converting dark, mid-scale and over-range lines
+* ============================================================================
+* convert.sp          whole column with its logic in d_cosim
+* ============================================================================
+.include ../cells/column.spice
+
+.param tclock   = 100n
+.param tline    = 118u
+.param tfirst   = 1u
+.param exposure = 10
+.param dark     = 0
+.param mid      = 150p
+.param bright   = 1.5n
+.param vramp0   = 0.9
+.param pedestal = 10m
+.param slope    = {0.5m/tclock}
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+Vdd      vdd         0      {vdd}
+Vvrd     vrd_drive   0      0.65
+Rvrd     vrd_drive   vrd    100
+Vvref    vref_drive  0      1.3
+Rvref    vref_drive  vref   1k
+Iref     vdd         iref   2u
+
+* ----------------------------------------------------------------------------
+* Clock, reset and line starts
+* ----------------------------------------------------------------------------
+Vclk     clk_drive   0      pulse(0 {vdd} 50n 2n 2n {tclock/2-2n} {tclock})
+Rclk     clk_drive   clk    50
+Vrstn    rstn_drive  0      pwl(0 0 300n 0 302n {vdd})
+Rrstn    rstn_drive  rst_n  1k
+Vstart   start_drive 0      pulse(0 {vdd} {tfirst-25n} 2n 2n 200n {tline})
+Rstart   start_drive start  1k
+
+* exposure of 10 us (binary 00001010)
+Vexp1    exp1_drive  0      {vdd}
+Vexp3    exp3_drive  0      {vdd}
+Rexp1    exp1_drive  exp1   1k
+Rexp3    exp3_drive  exp3   1k
+Rexp0    exp0        0      1k
+Rexp2    exp2        0      1k
+Rexp4    exp4        0      1k
+Rexp5    exp5        0      1k
+Rexp6    exp6        0      1k
+Rexp7    exp7        0      1k
+
+* ----------------------------------------------------------------------------
+* Static trim pins
+* ----------------------------------------------------------------------------
+* Bias code 8 for every line. The offset code is 16 for the dark, mid-scale
+* and over-range lines, then 14 and 18 so that the last two dark lines see a
+* residual offset of each sign. Codes change in the done phase.
+Vbt3     bt3_drive   0      {vdd}
+Rbt3     bt3_drive   bt3    1k
+Rbt0     bt0         0      1k
+Rbt1     bt1         0      1k
+Rbt2     bt2         0      1k
+
+.param tswap3 = {tfirst + 3*tline - 1u}
+.param tswap4 = {tfirst + 4*tline - 1u}
+Vot1     ot1_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd})
+Vot2     ot2_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd} {tswap4} {vdd} {tswap4+2n} 0)
+Vot3     ot3_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd} {tswap4} {vdd} {tswap4+2n} 0)
+Vot4     ot4_drive   0      pwl(0 {vdd} {tswap3} {vdd} {tswap3+2n} 0 {tswap4} 0 {tswap4+2n} {vdd})
+Rot1     ot1_drive   ot1    1k
+Rot2     ot2_drive   ot2    1k
+Rot3     ot3_drive   ot3    1k
+Rot4     ot4_drive   ot4    1k
+Rot0     ot0         0      1k
+
+* ----------------------------------------------------------------------------
+* Column logic and shared counter
+* ----------------------------------------------------------------------------
+.model to_logic adc_bridge(in_low={vdd/2-0.05} in_high={vdd/2+0.05})
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic_cosim.vvp"]
+
+Ain      [clk rst_n start exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 cmp_s1]
++        [d_clk d_rst_n d_start d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0 d_cmp_s1] to_logic
+Alogic   [d_clk d_rst_n d_start d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0 d_cmp_s1]
++        [d_sel d_rst d_clamp d_convert d_strobe d_valid d_over
++         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] logic
+Aout     [d_sel d_rst d_clamp d_convert d_valid d_over
++         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++        [sel_drive rst_drive clamp_drive convert valid_out over_out
++         code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] from_logic
+Astrobe  [d_strobe] [strobe] from_logic
+
+* the logic's output cells drive the column through their own resistance
+Rsel     sel_drive   sel    500
+Rrst     rst_drive   rst    500
+Rclamp   clamp_drive clamp  500
+
+Bcode    code 0 V = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++        + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9)) / {vdd}
+
+* ----------------------------------------------------------------------------
+* Shared ramp generator model
+* ----------------------------------------------------------------------------
+* A pedestal of 10 mV that rises as the clamp opens, and a fall of 0.5 mV per
+* clock while convert is high, from an integrator that the clamp resets.
+Bpedestal ped_raw 0  V = {pedestal} * (1 - v(clamp_drive) / {vdd})
+Rpedestal ped_raw ped 10k
+Cpedestal ped     0   3p
+Bfall     0 fall     I = {slope} * 1n * (v(convert) > {vdd/2} ? 1 : 0) - 1e-2 * v(fall) * v(clamp_drive) / {vdd}
+Cfall     fall     0   1n
+Bramp     ramp_drive 0 V = {vramp0} + v(ped) - v(fall)
+Rramp     ramp_drive ramp 1k
+
+* ----------------------------------------------------------------------------
+* Photodiode and strobed light
+* ----------------------------------------------------------------------------
+* The light follows the strobe through the LED's own 20 ns response. Its level
+* steps once per line: dark, mid-scale, over-range, dark, dark.
+.param tl1 = {tfirst + tline - 1u}
+.param tl2 = {tfirst + 2*tline - 1u}
+.param tl3 = {tfirst + 3*tline - 1u}
+Vlight   light 0  pwl(0 {dark} {tl1} {dark} {tl1+1n} {mid} {tl2} {mid} {tl2+1n} {bright} {tl3} {bright} {tl3+1n} {dark})
+Rstrobe  strobe   led    10k
+Cled     led      0      2p
+Bphoto   pd 0 I = v(light) * v(led) / {vdd}
+Cpd      pd 0 5f
+
+* ----------------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------------
+Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
++        bt0 bt1 bt2 bt3 ot0 ot1 ot2 ot3 ot4 cmp_s1 column
+
+* ----------------------------------------------------------------------------
+* Analysis and figures
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(vdd) v(xcolumn.col) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
+tran 2n 591u
+
+meas tran supply find v(vdd) at=1u
+let half = supply / 2
+let codes = vector(5)
+let valids = vector(5)
+let overs = vector(5)
+let steps = vector(5)
+let drifts = vector(5)
+
+* line k: clamp opening, conversion start and end, code in the done phase
+let line = 1
+while line <= 5
+  let index = line - 1
+  meas tran topen when v(clamp_drive)=$&half fall=$&line
+  meas tran tstart when v(convert)=$&half rise=$&line
+  meas tran tstop when v(convert)=$&half fall=$&line
+  let tafter = tstart + 1u
+  let tread = tstop + 1u
+  meas tran vopen find v(xcolumn.col) at=$&topen
+  meas tran vstart find v(xcolumn.col) at=$&tafter
+  meas tran vstop find v(xcolumn.col) at=$&tstop
+  meas tran codeat find v(code) at=$&tread
+  meas tran validat find v(valid_out) at=$&tread
+  meas tran overat find v(over_out) at=$&tread
+  let codes[index] = codeat
+  let valids[index] = validat / supply
+  let overs[index] = overat / supply
+  let steps[index] = vopen - vstart
+  let drifts[index] = vstart - vstop
+  if line = 1
+    let ramp_a = tstart + 10u
+    let ramp_b = tstart + 60u
+    meas tran vramp_a find v(ramp) at=$&ramp_a
+    meas tran vramp_b find v(ramp) at=$&ramp_b
+  end
+  let line = line + 1
+end
+
+let ramp_step_mv = (vramp_a - vramp_b) / 500 * 1000
+let code_dark = codes[0]
+let code_mid = codes[1]
+let code_over = codes[2]
+let code_dark_minus = codes[3]
+let code_dark_plus = codes[4]
+let valid_lines = valids[0] + valids[1] + valids[2] + valids[3] + valids[4]
+let over_dark = overs[0]
+let over_mid = overs[1]
+let over_flag = overs[2]
+let step_mid_mv = (steps[1] - steps[0]) * 1000
+let code_error_lsb = abs((codes[1] - codes[0]) - (steps[1] - steps[0]) / (ramp_step_mv / 1000))
+let settle_uv = abs(steps[0]) * 1e6
+let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
+
+print code_dark code_mid code_over code_dark_minus code_dark_plus
+print valid_lines over_dark over_mid over_flag
+print ramp_step_mv step_mid_mv settle_uv hold_drift_lsb
+print code_error_lsb
+.endc
+
+.end

@@ -1,0 +1,79 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {comparator.sch   continuous-time comparator, two stages} -520 -420 0 0 0.4 0.4 {}
+T {pair: lvt 7/2, 1.5 mV Vt sigma each, inputs down to 0.8 V} 60 -330 0 0 0.2 0.2 {}
+T {load: lvt 7/4 for Vt matching, lvt keeps outa above the tail} 360 -490 0 0 0.2 0.2 {}
+T {tail: 200 reference units, 4 uA} 60 -130 0 0 0.2 0.2 {}
+T {second stage: lvt 1/1 balances the load density, so no systematic offset} 660 -490 0 0 0.2 0.2 {}
+T {second-stage sink: 100 reference units, 2 uA} 660 -130 0 0 0.2 0.2 {}
+T {output inverter: drives one flip-flop D pin} 960 -330 0 0 0.2 0.2 {}
+T {estimated wire loads} -520 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=l1 lab=outa}
+C {lab_pin.sym} -20 -280 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 20 -250 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -280 0 0 {name=M2 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -310 0 1 {name=l5 lab=outb}
+C {lab_pin.sym} 180 -280 0 0 {name=l6 lab=inn}
+C {lab_pin.sym} 220 -250 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 220 -280 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M3 L=4 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -20 -440 0 0 {name=l10 lab=outa}
+C {lab_pin.sym} 20 -410 0 1 {name=l11 lab=outa}
+C {lab_pin.sym} 20 -440 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M4 L=4 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 180 -440 0 0 {name=l14 lab=outa}
+C {lab_pin.sym} 220 -410 0 1 {name=l15 lab=outb}
+C {lab_pin.sym} 220 -440 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M5 L=4 W=0.42 nf=1 mult=200 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} -20 -80 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 20 -50 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -470 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 580 -440 0 0 {name=l22 lab=outb}
+C {lab_pin.sym} 620 -410 0 1 {name=l23 lab=stage}
+C {lab_pin.sym} 620 -440 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M7 L=4 W=0.42 nf=1 mult=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l25 lab=stage}
+C {lab_pin.sym} 580 -80 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 620 -50 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 620 -80 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -360 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -390 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 880 -360 0 0 {name=l30 lab=stage}
+C {lab_pin.sym} 920 -330 0 1 {name=l31 lab=out}
+C {lab_pin.sym} 920 -360 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -250 0 1 {name=l33 lab=out}
+C {lab_pin.sym} 880 -220 0 0 {name=l34 lab=stage}
+C {lab_pin.sym} 920 -190 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 920 -220 0 1 {name=l36 lab=vss}
+C {devices/capa.sym} -480 140 0 0 {name=C1 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} -480 110 0 0 {name=l37 lab=outa}
+C {lab_pin.sym} -480 170 0 0 {name=l38 lab=vss}
+C {devices/capa.sym} -380 140 0 0 {name=C2 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} -380 110 0 0 {name=l39 lab=outb}
+C {lab_pin.sym} -380 170 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} -280 140 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} -280 110 0 0 {name=l41 lab=tail}
+C {lab_pin.sym} -280 170 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} -180 140 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} -180 110 0 0 {name=l43 lab=stage}
+C {lab_pin.sym} -180 170 0 0 {name=l44 lab=vss}
+C {iopin.sym} -500 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -240 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -500 -210 0 0 {name=p4 lab=inp}
+C {ipin.sym} -500 -180 0 0 {name=p5 lab=inn}
+C {iopin.sym} -500 -150 0 0 {name=p6 lab=outa}
+C {iopin.sym} -500 -120 0 0 {name=p7 lab=outb}
+C {opin.sym} -500 -90 0 0 {name=p8 lab=out}

@@ -1,0 +1,278 @@
+# =============================================================================
+# trim.py             production trim of column bias and offset
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# -----------------------------------------------------------------------------
+# Trim ranges
+# -----------------------------------------------------------------------------
+BIAS_TARGET_A = 2e-6
+BIAS_MAIN = 0.85
+BIAS_LEG = 0.02
+BIAS_CODES = 16
+BIAS_START = 8
+
+OFFSET_CODES = 32
+OFFSET_ZERO = 16
+OFFSET_PROBE = 24
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "trim_column.sp"
+RUN_SECONDS = 120
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def checked(value, what):
+    if value is None:
+        raise TrimError(f"{what}: no value")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise TrimError(f"{what}: not finite ({number})")
+    return number
+
+
+# -----------------------------------------------------------------------------
+# Bias code
+# -----------------------------------------------------------------------------
+@dataclass
+class BiasResult:
+    code: int
+    current_a: float
+    error_pct: float
+    measured: dict = field(default_factory=dict)
+
+
+def bias_error_pct(current_a):
+    return 100.0 * (current_a - BIAS_TARGET_A) / BIAS_TARGET_A
+
+
+def choose_bias(measure_current):
+    measured = {}
+
+    def current(code):
+        if code not in measured:
+            measured[code] = checked(measure_current(code), f"column current at bias code {code}")
+            if measured[code] <= 0:
+                raise TrimError(f"column current at bias code {code} is {measured[code]:g} A")
+        return measured[code]
+
+    # scale of the mirror from one reading at the middle code
+    gain = current(BIAS_START) / (BIAS_TARGET_A * (BIAS_MAIN + BIAS_LEG * BIAS_START))
+    ideal = (1.0 / gain - BIAS_MAIN) / BIAS_LEG
+    code = min(max(round(ideal), 0), BIAS_CODES - 1)
+
+    # confirm, and try the neighbour on the far side of the target
+    error = bias_error_pct(current(code))
+    neighbour = code - 1 if error > 0 else code + 1
+    if abs(error) > 100 * BIAS_LEG / 2 and 0 <= neighbour < BIAS_CODES:
+        current(neighbour)
+
+    best = min(measured, key=lambda c: (abs(bias_error_pct(measured[c])), c))
+    return BiasResult(best, measured[best], bias_error_pct(measured[best]), measured)
+
+
+# -----------------------------------------------------------------------------
+# Offset code
+# -----------------------------------------------------------------------------
+@dataclass
+class OffsetResult:
+    code: int
+    residual_mv: float
+    untrimmed_mv: float
+    step_mv: float
+    beyond_span: bool
+    measured: dict = field(default_factory=dict)
+
+
+def _estimate(code, offset_mv, step_mv):
+    ideal = code - offset_mv / step_mv
+    clipped = min(max(round(ideal), 0), OFFSET_CODES - 1)
+    return clipped, not (-0.5 <= ideal <= OFFSET_CODES - 0.5)
+
+
+def choose_offset(measure_offset):
+    measured = {}
+
+    def offset(code):
+        if code not in measured:
+            measured[code] = checked(measure_offset(code), f"offset at trim code {code}")
+        return measured[code]
+
+    # untrimmed offset and the step from a probe code
+    untrimmed = offset(OFFSET_ZERO)
+    step = (offset(OFFSET_PROBE) - untrimmed) / (OFFSET_PROBE - OFFSET_ZERO)
+    if abs(step) < 1e-6:
+        raise TrimError(f"offset step of {step:g} mV per code: trim has no effect")
+
+    # first estimate, then refine on the local step from the two nearest codes
+    code, beyond = _estimate(OFFSET_ZERO, untrimmed, step)
+    offset(code)
+    nearest = sorted(measured, key=lambda c: (abs(c - code), c))
+    if len(nearest) >= 2 and nearest[0] != nearest[1]:
+        local = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[0] - nearest[1])
+        if abs(local) > 1e-6 and local * step > 0:
+            code, beyond = _estimate(nearest[0], measured[nearest[0]], local)
+
+    # residual at the code and both neighbours, smallest kept
+    for candidate in (code - 1, code, code + 1):
+        if 0 <= candidate < OFFSET_CODES:
+            offset(candidate)
+    finalists = [c for c in (code - 1, code, code + 1) if c in measured]
+    best = min(finalists, key=lambda c: (abs(measured[c]), abs(c - code), c))
+    return OffsetResult(best, measured[best], untrimmed, step, beyond, measured)
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs of one sample
+# -----------------------------------------------------------------------------
+FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def parse_figures(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = match.group(2)
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise TrimError(f"ngspice output lacks {', '.join(missing)}")
+    return {name: checked(values[name.lower()], name) for name in names}
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def write_deck(folder, header, netlist, bias, offset):
+    text = DECK.read_text()
+    levels = {f"bt{i}": b for i, b in enumerate(bits(bias, 4))}
+    levels.update({f"ot{i}": b for i, b in enumerate(bits(offset, 5))})
+    deck = folder / f"trim_b{bias:02d}_o{offset:02d}.sp"
+    deck.write_text(text.format(header=header, netlist=netlist, **levels))
+    return deck
+
+
+MEASURES = ["column_a", "ramp_clamped", "out_start", "ramp_trip"]
+
+
+class Sample:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.runs = {}
+        self.fingerprint = None
+
+    def run(self, bias, offset):
+        key = (bias, offset)
+        if key in self.runs:
+            return self.runs[key]
+        deck = write_deck(self.folder, self.header, self.netlist, bias, offset)
+        log = deck.with_suffix(".log")
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                  text=True, timeout=RUN_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise TrimError(f"{deck.name}: ngspice ran past {RUN_SECONDS} s") from None
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise TrimError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
+        figures = self.read(done.stdout, deck.name)
+        self.runs[key] = figures
+        return figures
+
+    def read(self, text, name):
+        # a trip that was never found leaves ramp_trip unprinted
+        if re.search(r"ramp_trip .*failed", text):
+            values = parse_figures(text, MEASURES[:3])
+            if values["out_start"] > self.vdd / 2:
+                raise TrimError(f"{name}: comparator high before the ramp, offset above the test window")
+            raise TrimError(f"{name}: comparator never tripped, offset below the test window")
+        values = parse_figures(text, MEASURES)
+        fingerprint = sorted((k, v) for k, v in parse_delvto(text).items())
+        if not fingerprint:
+            raise TrimError(f"{name}: no device draw printed")
+        if self.fingerprint is None:
+            self.fingerprint = fingerprint
+        elif fingerprint != self.fingerprint:
+            raise TrimError(f"{name}: mismatch draw differs from the first run of this sample")
+        return values
+
+    def offset_mv(self, bias, offset):
+        values = self.run(bias, offset)
+        if values["out_start"] > self.vdd / 2:
+            raise TrimError(f"code {offset}: comparator high before the ramp")
+        return 1e3 * (values["ramp_trip"] - values["ramp_clamped"])
+
+
+def parse_delvto(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(@m\.\S+\[delvto\])\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise TrimError(f"{path} is missing")
+        vdd = checked(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        folder.mkdir(parents=True, exist_ok=True)
+        sample = Sample(folder, str(Path(header).resolve()), str(Path(netlist).resolve()), vdd)
+
+        bias = choose_bias(lambda code: sample.run(code, OFFSET_ZERO)["column_a"])
+
+        # the same draw must give the same offset whatever the bias code
+        repeat = [sample.offset_mv(code, OFFSET_ZERO) for code in sorted(bias.measured)]
+        if max(repeat) - min(repeat) > 0.01:
+            raise TrimError(f"offset at code {OFFSET_ZERO} moved between runs: {repeat}")
+
+        offset = choose_offset(lambda code: sample.offset_mv(bias.code, code))
+    except TrimError as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    if offset.beyond_span:
+        print(f"note: offset of {offset.untrimmed_mv:.3f} mV lies beyond the trim span, end code kept")
+    print(f"bias_code = {bias.code}")
+    print(f"bias_error_pct = {abs(bias.error_pct):.4f}")
+    print(f"offset_code = {offset.code}")
+    print(f"offset_step_mv = {offset.step_mv:.4f}")
+    print(f"offset_untrimmed_mv = {offset.untrimmed_mv:.4f}")
+    print(f"offset_trimmed_mv = {abs(offset.residual_mv):.4f}")
+    print(f"runs = {len(sample.runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
