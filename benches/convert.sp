@@ -74,7 +74,7 @@ Rot0     ot0         0      1k
 * ----------------------------------------------------------------------------
 * Column logic and shared counter
 * ----------------------------------------------------------------------------
-.model to_logic adc_bridge(in_low={vdd/2-0.05} in_high={vdd/2+0.05})
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic_cosim.vvp"]
 
@@ -135,7 +135,11 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdd) v(xcolumn.col) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
+
+* The default gmin puts 1 pS on every node, which discharges the photodiode
+* at 0.6 pA. Its own junctions leak about 1 fA.
+option gmin=1e-15
+save v(vdd) v(xcolumn.col) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
 tran 2n 591u
 
 meas tran supply find v(vdd) at=1u
@@ -145,17 +149,20 @@ let valids = vector(5)
 let overs = vector(5)
 let steps = vector(5)
 let drifts = vector(5)
+let decided = vector(2)
 
 * line k: clamp opening, conversion start and end, code in the done phase
+* The column is read just before the clamp opens, ahead of its charge kick.
 let line = 1
 while line <= 5
   let index = line - 1
   meas tran topen when v(clamp_drive)=$&half fall=$&line
   meas tran tstart when v(convert)=$&half rise=$&line
   meas tran tstop when v(convert)=$&half fall=$&line
+  let tbefore = topen - 20n
   let tafter = tstart + 1u
   let tread = tstop + 1u
-  meas tran vopen find v(xcolumn.col) at=$&topen
+  meas tran vopen find v(xcolumn.col) at=$&tbefore
   meas tran vstart find v(xcolumn.col) at=$&tafter
   meas tran vstop find v(xcolumn.col) at=$&tstop
   meas tran codeat find v(code) at=$&tread
@@ -166,6 +173,11 @@ while line <= 5
   let overs[index] = overat / supply
   let steps[index] = vopen - vstart
   let drifts[index] = vstart - vstop
+  if line <= 2
+    meas tran tdecide when v(xcolumn.cmp)=$&half rise=1 td=$&tstart
+    meas tran vdecide find v(xcolumn.col) at=$&tdecide
+    let decided[index] = vopen - vdecide
+  end
   if line = 1
     let ramp_a = tstart + 10u
     let ramp_b = tstart + 60u
@@ -185,9 +197,9 @@ let valid_lines = valids[0] + valids[1] + valids[2] + valids[3] + valids[4]
 let over_dark = overs[0]
 let over_mid = overs[1]
 let over_flag = overs[2]
-let step_mid_mv = (steps[1] - steps[0]) * 1000
-let code_error_lsb = abs((codes[1] - codes[0]) - (steps[1] - steps[0]) / (ramp_step_mv / 1000))
-let settle_uv = abs(steps[0]) * 1e6
+let step_mid_mv = (decided[1] - decided[0]) * 1000
+let code_error_lsb = abs((codes[1] - codes[0]) - step_mid_mv / ramp_step_mv)
+let settle_uv = max(abs(steps[0]), max(abs(steps[3]), abs(steps[4]))) * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus

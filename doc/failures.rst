@@ -1,0 +1,116 @@
+.. ===========================================================================
+.. failures.rst       design failures met, with cause and fix
+.. ===========================================================================
+
+================================
+Readout column: design failures
+================================
+
+1. Analog blocks
+================
+
+Each failure met on the transistor circuits is listed in the following table,
+with its cause and the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - nfet_01v8 of W 6.72 um, nf 16, L 4 um stopped ngspice with
+       "Pclm is not positive".
+     - ngspice picks the model bin by the total width and evaluates each
+       finger, which falls outside that bin.
+     - Every bias sink is built of identical 0.42/4 units repeated with
+       ``mult``, so the mirror ratios are exact counts.
+   * - Mirror ratios of the column bias were about 20 % off.
+     - Legs of 0.64 um and a main sink of 27.2 um fell in different model
+       bins.
+     - As above, one unit size for every sink.
+   * - nfet_01v8 of 0.42/20 stopped ngspice at ss.
+     - The same parameter falls negative in that bin.
+     - Trim units of 0.84/15.
+   * - The first comparator netlist had the pfet drains and sources swapped.
+     - The kit's pfet symbol has its source at the top pin, the reverse of
+       the nfet symbol.
+     - Labels swapped and the netlist read back device by device.
+   * - The second stage gave a built-in offset of 1.8 to 2.7 mV.
+     - A 1/0.5 pfet did not match the load's current density.
+     - Second stage of 1/1, which leaves 0.0 to 0.2 mV.
+   * - The offset trim step was 1.2 mV at ff_hot with 0.84/11 units.
+     - The clamp attenuates the ramp more than the plan assumed, so each
+       unit is worth more at the ramp.
+     - Units lengthened to 0.84/15.
+   * - A reset device of L 1 um raised the reset leakage at ff_hot from
+       2.8 to 9.7 pA.
+     - Its larger gate overlap gives more feedthrough, which lowers the
+       reset level and widens the window to a lower floor.
+     - Reverted to L 0.5 um.
+   * - With vrd at 0.70 or 0.75 V the linearity bench found no linear
+       window at ss_cold or at ff 1.62 V 70 C.
+     - The select leaves triode at the higher reset level.
+     - vrd kept at 0.65 V. The reset leakage at ff_hot stays above its
+       budget (see the pending list).
+   * - A dark column drooped 0.26 mV/us in the convert bench.
+     - ngspice's default gmin of 1 pS discharges the photodiode node at
+       0.6 pA. The node's own junctions leak about 1 fA.
+     - The transient benches of the whole column set gmin to 1e-15.
+
+2. Benches and logic
+====================
+
+Each failure met in the benches, the logic and its co-simulation is listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice crashed (signal 11) at the start of the convert run.
+     - A dac_bridge had 17 inputs and 16 outputs.
+     - Equal vector widths on every bridge.
+   * - Line phases ran 30 % long and the last line fell off the run.
+     - An adc_bridge with in_low below in_high passes an unknown state on
+       the clock's edge, and Icarus counts both 0 to X and X to 1 as rising
+       edges.
+     - in_low and in_high both at vdd/2.
+   * - The noise bench gave an attenuation of 3e5.
+     - A 1 A probe current coupled through the shared bias and references
+       into the other circuits of the deck.
+     - Quiet references of their own for the probe circuits, every other
+       AC source turned off, and a 1 fA probe.
+   * - The leakage sweep read a linear 1 pA/V current.
+     - The default gmin swamped the sub-pA off current.
+     - gmin of 1e-16 for that DC sweep.
+   * - The linearity window at tt ended at the last sample.
+     - The 50 us record was too short.
+     - The record runs to 80 us, so the window always ends on the circuit.
+   * - The reset leakage read at the window's floor equalled the 100 pA
+       photocurrent.
+     - At tt and ff_hot the window runs below ground, where the reset device
+       clamps pd.
+     - The leakage is read at the converter's full scale when that comes
+       first.
+   * - In the decision deck a measure failed with "RHS invalid".
+     - Vectors made in the DC plot are gone after the transient.
+     - Levels passed as string variables, every measure checked, and
+       ``quit 1`` on a failure.
+   * - The trim's repeat check failed on 2.8 uV.
+     - Time-step noise between runs of one sample.
+     - 10 uV tolerance on the offset, with the mismatch shifts of four
+       devices compared exactly.
+   * - Yosys stopped on an instance named ``cell``.
+     - It is a SystemVerilog keyword in the slang front end.
+     - Renamed.
+   * - ABC mapped to lpflow isolation cells.
+     - They are in the kit's Liberty with ordinary functions.
+     - ``-dont_use`` for lpflow and probe cells.
+   * - The gate-level logic bench showed 61 failures.
+     - Outputs were checked 1 ns after the clock while the kit's unit
+       delays put them later.
+     - Outputs checked 5 ns after the edge. The logic was not at fault.
