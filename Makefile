@@ -39,17 +39,20 @@ convert: netlists logic
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed whatever the verdict, and the verdict is kept.
 signoff: netlists logic
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-check: test signoff pending
+check: test signoff
 
 clean:
 	rm -rf build

@@ -199,7 +199,11 @@ let over_mid = overs[1]
 let over_flag = overs[2]
 let step_mid_mv = (decided[1] - decided[0]) * 1000
 let code_error_lsb = abs((codes[1] - codes[0]) - step_mid_mv / ramp_step_mv)
-let settle_uv = max(abs(steps[0]), max(abs(steps[3]), abs(steps[4]))) * 1e6
+let dark_steps = vector(3)
+let dark_steps[0] = steps[0]
+let dark_steps[1] = steps[3]
+let dark_steps[2] = steps[4]
+let settle_uv = vecmax(abs(dark_steps)) * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus

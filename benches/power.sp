@@ -17,7 +17,6 @@ Whole column power over one line, logic as kit cells
 * plus the exposure later
 .param tsample  = 1.05u
 .param tconvert = {tsample + (30 + 10*exposure)*tclock}
-.param tfinish  = {tconvert + 1024*tclock + 60n}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -157,20 +156,25 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save i(vdd) i(vlogic) i(vsource) i(vclk) v(vdd) v(clk_drive) v(convert) v(valid)
+save i(vdd) i(vlogic) i(vsource) i(vclk) v(vdd) v(clk_drive) v(strobe) v(convert)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+* the run ends 60 ns after the 1024th clock of the conversion
 tran 10n 107.51u 0 20n
 
+* conversion window, taken after the strobe so that no edge before it counts
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
+let tstrobe = 0
 let tstart = 0
 let tstop = 0
-meas tran tstart when v(convert)=$&half rise=1
-meas tran tstop when v(convert)=$&half fall=1
+meas tran tstrobe when v(strobe)=$&half fall=1
+meas tran tstart when v(convert)=$&half rise=1 td=$&tstrobe
+meas tran tstop when v(convert)=$&half fall=1 td=$&tstrobe
 let conversion_us = (tstop - tstart) * 1e6
 
+* supply currents over the conversion
 let clock_power = -v(clk_drive) * i(vclk)
-meas tran column_current avg i(vdd) from=$&tstart to=$&tstop
+meas tran analog_current avg i(vdd) from=$&tstart to=$&tstop
 meas tran logic_current avg i(vlogic) from=$&tstart to=$&tstop
 meas tran reference_current avg i(vsource) from=$&tstart to=$&tstop
 meas tran clock_drive avg clock_power from=$&tstart to=$&tstop
@@ -187,14 +191,14 @@ while bit < 10
   let bit = bit + 1
 end
 
-let column_uw = abs(column_current) * supply * 1e6
+let analog_uw = abs(analog_current) * supply * 1e6
 let logic_uw = abs(logic_current) * supply * 1e6
 let reference_uw = abs(reference_current) * supply * 1e6
 let clock_uw = abs(clock_drive) * 1e6
-let power_uw = column_uw + logic_uw + reference_uw + clock_uw
+let power_uw = analog_uw + logic_uw + reference_uw + clock_uw
 print conversion_us line_code
-print column_uw logic_uw reference_uw clock_uw
-if abs(conversion_us - 102.4) < 0.2
+print analog_uw logic_uw reference_uw clock_uw
+if tstrobe > 0 and abs(conversion_us - 102.4) < 0.2
   print power_uw
 else
   echo "conversion not found or not 1024 clocks long"

@@ -100,10 +100,12 @@ in the following table.
      - Vectors made in the DC plot are gone after the transient.
      - Levels passed as string variables, every measure checked, and
        ``quit 1`` on a failure.
-   * - The trim's repeat check failed on 2.8 uV.
-     - Time-step noise between runs of one sample.
-     - 10 uV tolerance on the offset, with the mismatch shifts of four
-       devices compared exactly.
+   * - The trim stopped on one ff_hot sample because its offset at code 16
+       differed by 10 uV between runs at two bias codes.
+     - The bias code moves the column current and so the held column level,
+       which the check took for a change of mismatch draw.
+     - That check was removed. Every run of a sample is compared exactly on
+       the threshold shifts of four devices instead.
    * - Yosys stopped on an instance named ``cell``.
      - It is a SystemVerilog keyword in the slang front end.
      - Renamed.

@@ -252,11 +252,6 @@ def main():
 
         bias = choose_bias(lambda code: sample.run(code, OFFSET_ZERO)["column_a"])
 
-        # the same draw must give the same offset whatever the bias code
-        repeat = [sample.offset_mv(code, OFFSET_ZERO) for code in sorted(bias.measured)]
-        if max(repeat) - min(repeat) > 0.01:
-            raise TrimError(f"offset at code {OFFSET_ZERO} moved between runs: {repeat}")
-
         offset = choose_offset(lambda code: sample.offset_mv(bias.code, code))
     except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)

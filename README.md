@@ -1,0 +1,117 @@
+# tuned-column
+
+tuned-column is one readout column for the image sensor of a capsule
+endoscope, on SKY130 at 1.8 V. It holds a 3T pixel on a 320-row column line,
+a trimmed column bias, a symmetric clamp that performs the double sampling,
+the continuous-time comparator of a shared 10-bit single-slope converter with
+its offset trim, and the column logic that sequences a line and captures the
+shared count. Every analog block is transistors. Ramp, clock, counter, bias
+current and references come from outside the column.
+
+```
+ vrd ──┐        vdd                                    ramp (shared)
+       │         │                                          │
+   ┌───┴─────────┴───┐ col  ┌──────────┐ inp   ┌────────────┴──────┐  cmp  ┌──────────┐
+   │ pixel           ├──┬───┤ clamp    ├───────┤ comparator        ├───────┤ dfxtp_1  ├── cmp_s1
+   │ rst sel pd      │  │   │ (two     │ inn   │ + offset_trim     │       │ (kit)    │
+   └─────────────────┘  │   │  halves) ├───────┤ ot0..ot4          │       └──────────┘
+                        │   └────┬─────┘       └────────┬──────────┘
+        column_line ────┤      vref                     │ vbn
+        column_bias ────┴──── iref, bt0..bt3 ───────────┘
+
+ column_logic: clk rst_n start exposure[7:0] cmp_s1 count[9:0]
+               → sel rst clamp convert strobe code[9:0] valid over
+```
+
+The pixel resets hard to the reference `vrd` (0.65 V) through an lvt device
+with its gate at the supply, so the native follower never lifts the column to
+where the 1.8 V row select leaves triode. Both comparator inputs are coupled
+through matched 200 fF MIM capacitors and clamped to `vref` (1.3 V) together,
+so clamp charge, reference noise and attenuation appear on both inputs and
+cancel to first order.
+
+## 1. Results
+
+The table below gives each row of the specification with the figure of the
+run named beside it. Every figure comes from the schematic, simulated with
+junction areas and estimated wire loads. No block is drawn yet, so no figure
+is from an extracted layout.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts that are not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## 2. Use
+
+The build needs the sky130A PDK under `PDK_ROOT`, ngspice, xschem, Icarus
+Verilog, Yosys and Python 3 with the packages of `requirements.txt`. The
+sign-off command `signoff` must be installed as well: the project relies on
+it to run its benches at every corner and to judge each figure against the
+specification. Only a run whose last line is SIGNOFF PASS is signed off.
+
+```
+make          # netlists, logic image and netlist, then the convert bench at tt
+make check    # pytest, then signoff run on each configuration, then the pending list
+```
+
+`.ci/run` installs what the checks import and runs `make check`.
+
+## 3. Column ports
+
+The column top (`cells/column.spice`) has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vrd | input | pixel reset drain, 0.65 V |
+| vref | input | clamp reference, 1.3 V |
+| iref | input | 2 uA bias reference, sunk by the column |
+| ramp | input | shared ramp, 0.5 mV per count |
+| clk | input | 10 MHz converter clock |
+| rst, sel, clamp | input | from the column logic |
+| pd | inout | photodiode node (5 fF) |
+| bt0..bt3 | input | column bias trim, static |
+| ot0..ot4 | input | comparator offset trim, static, code 16 for zero |
+| cmp_s1 | output | comparator after the first synchroniser flip-flop |
+
+The column logic (`rtl/column_logic.sv`) has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | clock, asynchronous reset |
+| start | input | starts a line |
+| exposure[7:0] | input | exposure in microseconds |
+| cmp_s1 | input | from the column |
+| count[9:0] | input | shared binary count |
+| sel, rst, clamp | output | to the column |
+| convert | output | high during the 1024-clock conversion |
+| strobe | output | light strobe, high during exposure only |
+| code[9:0], valid, over | output | result of the line |
+
+## 4. Operation
+
+A line is read as reset (1 us), settle (2 us), exposure (`exposure` us) and
+conversion (1024 clocks). The ramp steps up by a 10 mV pedestal as the clamp
+opens and falls 0.512 V during the conversion. The logic arms its capture
+only after the synchronised comparator has been seen low inside the
+conversion, and latches the count at its first rising edge. A line with no
+edge ends with code 1023 and `over` set.
+
+The pixel integrates for as long as it is selected, and nothing holds its
+signal during the conversion. The scene must therefore be dark outside
+`strobe`, which is asserted during the exposure only. In a capsule the LEDs
+are the only light, so they are driven from `strobe`.
+
+## 5. Files
+
+| Folder | Content |
+|---|---|
+| cells/ | leaf schematics (xschem), column line and top (SPICE) |
+| rtl/ | column logic (SystemVerilog), synthesis script |
+| benches/ | ngspice testbenches and the co-simulation wrapper |
+| tuned_column/ | span, noise and trim measurements (Python) |
+| tools/ | writer of the logic's SPICE netlist |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | design review record and failure notes |
