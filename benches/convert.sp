@@ -5,7 +5,7 @@ Whole column converting dark, mid-scale and over-range lines
 .include ../cells/column.spice
 
 .param tclock   = 100n
-.param tline    = 118u
+.param tline    = 124u
 .param tfirst   = 1u
 .param exposure = 10
 .param dark     = 0
@@ -52,15 +52,16 @@ Rexp7    exp7        0      1k
 * ----------------------------------------------------------------------------
 * Bias code 8 for every line. The offset code is 16 for the dark, mid-scale
 * and over-range lines, then 14 and 18 so that the last two dark lines see a
-* residual offset of each sign. Codes change in the done phase.
+* residual offset of each sign. Codes change early in the done phase, because
+* the trim switches kick vbn and so the column current.
 Vbt3     bt3_drive   0      {vdd}
 Rbt3     bt3_drive   bt3    1k
 Rbt0     bt0         0      1k
 Rbt1     bt1         0      1k
 Rbt2     bt2         0      1k
 
-.param tswap3 = {tfirst + 3*tline - 1u}
-.param tswap4 = {tfirst + 4*tline - 1u}
+.param tswap3 = {tfirst + 3*tline - 7u}
+.param tswap4 = {tfirst + 4*tline - 7u}
 Vot1     ot1_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd})
 Vot2     ot2_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd} {tswap4} {vdd} {tswap4+2n} 0)
 Vot3     ot3_drive   0      pwl(0 0 {tswap3} 0 {tswap3+2n} {vdd} {tswap4} {vdd} {tswap4+2n} 0)
@@ -107,6 +108,7 @@ Rpedestal ped_raw ped 10k
 Cpedestal ped     0   3p
 Bfall     0 fall     I = {slope} * 1n * (v(convert) > {vdd/2} ? 1 : 0) - 1e-2 * v(fall) * v(clamp_drive) / {vdd}
 Cfall     fall     0   1n
+Rfall     fall     0   1T
 Bramp     ramp_drive 0 V = {vramp0} + v(ped) - v(fall)
 Rramp     ramp_drive ramp 1k
 
@@ -137,10 +139,10 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
 set num_threads=1
 
 * The default gmin puts 1 pS on every node, which discharges the photodiode
-* at 0.6 pA. Its own junctions leak about 1 fA.
-option gmin=1e-15
+* at 0.6 pA. Its own junctions leak about 1 fA, and 10 fS leaves 6 fA.
+option gmin=1e-14
 save v(vdd) v(xcolumn.col) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
-tran 2n 591u
+tran 2n 621u
 
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
@@ -149,6 +151,7 @@ let valids = vector(5)
 let overs = vector(5)
 let steps = vector(5)
 let drifts = vector(5)
+let settles = vector(5)
 let decided = vector(2)
 
 * line k: clamp opening, conversion start and end, code in the done phase
@@ -160,9 +163,11 @@ while line <= 5
   meas tran tstart when v(convert)=$&half rise=$&line
   meas tran tstop when v(convert)=$&half fall=$&line
   let tbefore = topen - 20n
+  let tearlier = topen - 1.02u
   let tafter = tstart + 1u
   let tread = tstop + 1u
   meas tran vopen find v(xcolumn.col) at=$&tbefore
+  meas tran vearlier find v(xcolumn.col) at=$&tearlier
   meas tran vstart find v(xcolumn.col) at=$&tafter
   meas tran vstop find v(xcolumn.col) at=$&tstop
   meas tran codeat find v(code) at=$&tread
@@ -173,6 +178,7 @@ while line <= 5
   let overs[index] = overat / supply
   let steps[index] = vopen - vstart
   let drifts[index] = vstart - vstop
+  let settles[index] = vopen - vearlier
   if line <= 2
     meas tran tdecide when v(xcolumn.cmp)=$&half rise=1 td=$&tstart
     meas tran vdecide find v(xcolumn.col) at=$&tdecide
@@ -199,16 +205,15 @@ let over_mid = overs[1]
 let over_flag = overs[2]
 let step_mid_mv = (decided[1] - decided[0]) * 1000
 let code_error_lsb = abs((codes[1] - codes[0]) - step_mid_mv / ramp_step_mv)
-let dark_steps = vector(3)
-let dark_steps[0] = steps[0]
-let dark_steps[1] = steps[3]
-let dark_steps[2] = steps[4]
-let settle_uv = vecmax(abs(dark_steps)) * 1e6
+* settling: movement of the column over the last microsecond before the clamp
+* opens; dark shift: movement from there to the start of conversion
+let settle_uv = vecmax(abs(settles)) * 1e6
+let dark_shift_uv = steps[0] * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus
 print valid_lines over_dark over_mid over_flag
-print ramp_step_mv step_mid_mv settle_uv hold_drift_lsb
+print ramp_step_mv step_mid_mv settle_uv dark_shift_uv hold_drift_lsb
 print code_error_lsb
 .endc
 

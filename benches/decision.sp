@@ -1,4 +1,7 @@
-* decision.sp   comparator decision delay at 5 mV overdrive
+Comparator decision delay at 5 mV overdrive
+* ============================================================================
+* decision.sp         comparator decision delay at 5 mV overdrive
+* ============================================================================
 
 * ---------------------------------------------------------------------------
 * Supply and bias

@@ -8,15 +8,16 @@ Whole column power over one line, logic as kit cells
 .param tclock   = 100n
 .param tedge    = 2n
 .param exposure = 1
-.param light    = 1.5n
+.param light    = 0.25n
 .param vramp0   = 0.9
 .param pedestal = 10m
 .param slope    = {0.5m/tclock}
 
-* start is sampled by the clock edge at tsample, and convert rises 30 clocks
-* plus the exposure later
+* start is sampled by the clock edge at tsample, and the RTL raises convert
+* 30 clocks plus the exposure later
 .param tsample  = 1.05u
 .param tconvert = {tsample + (30 + 10*exposure)*tclock}
+.csparam tconvert = {tconvert}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -74,8 +75,7 @@ Rot3     ot3         0      1k
 * Bit k steps every 2^k clocks once convert is high. The counter model steps
 * on the falling clock edge, half a clock after the count that the logic sees
 * would change, so that the capture register has no hold race and the count
-* edges share the clock's own time points. The run ends before bit 0 would
-* step again.
+* edges share the clock's own time points.
 .param tcount = {tconvert + tclock/2}
 Vcount0  count0_drive 0 pulse(0 {vdd} {tcount + 1*tclock}   1n 1n {1*tclock-1n}   {2*tclock})
 Vcount1  count1_drive 0 pulse(0 {vdd} {tcount + 2*tclock}   1n 1n {2*tclock-1n}   {4*tclock})
@@ -139,7 +139,8 @@ Rramp     ramp_drive ramp 1k
 * ----------------------------------------------------------------------------
 * Photodiode and strobed light
 * ----------------------------------------------------------------------------
-* A mid-scale line, so that the comparator fires and the capture runs.
+* A column step of about 50 mV, so that the comparator fires near code 100,
+* inside the measured window, and both of its states and the capture count.
 Rstrobe  strobe   led    10k
 Cled     led      0      2p
 Bphoto   pd 0 I = {light} * v(led) / {vdd}
@@ -156,52 +157,52 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save i(vdd) i(vlogic) i(vsource) i(vclk) v(vdd) v(clk_drive) v(strobe) v(convert)
-+    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-* the run ends 60 ns after the 1024th clock of the conversion
-tran 10n 107.51u 0 20n
+save i(vdd) i(vlogic) i(vsource) i(vclk) v(vdd) v(clk_drive) v(strobe) v(convert) v(cmp_s1)
 
-* conversion window, taken after the strobe so that no edge before it counts
+* The step stays at the simulator's default of 1 ns. Short runs with a larger
+* step (2 ns to 20 ns, trap or gear, chgtol down to 1e-16) broke the line
+* sequence of the kit-cell logic, with the phase timer miscounting, and one of
+* two runs at 1 ns broke it too. The sequence is therefore checked below, and
+* no power is printed when it breaks. At 1 ns the 1024 clocks would take about
+* 50 minutes on one core, so the run covers reset, settle, exposure and the
+* first 300 clocks of the conversion, and the power is the average over those
+* 300 clocks.
+tran 1n 35.2u
+
+* conversion window, taken after the strobe so that no earlier edge counts
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
 let tstrobe = 0
 let tstart = 0
-let tstop = 0
+let tfire = 0
 meas tran tstrobe when v(strobe)=$&half fall=1
 meas tran tstart when v(convert)=$&half rise=1 td=$&tstrobe
-meas tran tstop when v(convert)=$&half fall=1 td=$&tstrobe
-let conversion_us = (tstop - tstart) * 1e6
+meas tran tfire when v(cmp_s1)=$&half rise=1 td=$&tstart
+let tstop = tstart + 300 * 100n
+let fire_clocks = (tfire - tstart) / 100n
 
-* supply currents over the conversion
+* supply currents over the window
 let clock_power = -v(clk_drive) * i(vclk)
 meas tran analog_current avg i(vdd) from=$&tstart to=$&tstop
 meas tran logic_current avg i(vlogic) from=$&tstart to=$&tstop
 meas tran reference_current avg i(vsource) from=$&tstart to=$&tstop
 meas tran clock_drive avg clock_power from=$&tstart to=$&tstop
-
-* code read back after the conversion
-let tread = tstop + 30n
-let line_code = 0
-let weight = 1
-let bit = 0
-while bit < 10
-  meas tran level find v(code$&bit) at=$&tread
-  let line_code = line_code + weight * (level gt half)
-  let weight = weight * 2
-  let bit = bit + 1
-end
+meas tran convert_low min v(convert) from=$&tstart to=$&tstop
 
 let analog_uw = abs(analog_current) * supply * 1e6
 let logic_uw = abs(logic_current) * supply * 1e6
 let reference_uw = abs(reference_current) * supply * 1e6
 let clock_uw = abs(clock_drive) * 1e6
 let power_uw = analog_uw + logic_uw + reference_uw + clock_uw
-print conversion_us line_code
+print fire_clocks
 print analog_uw logic_uw reference_uw clock_uw
-if tstrobe > 0 and abs(conversion_us - 102.4) < 0.2
+
+* the count model is timed from tconvert, so convert must rise within a clock
+* of it and stay high through the window
+if tstrobe > 0 and abs(tstart - tconvert) < 150e-9 and convert_low > half
   print power_uw
 else
-  echo "conversion not found or not 1024 clocks long"
+  echo "line sequence broken: conversion not found where the count expects it"
 end
 .endc
 

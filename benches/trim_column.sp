@@ -1,4 +1,7 @@
-* trim_column.sp   column current and comparator offset at one trim setting
+Column current and comparator offset at one trim setting
+* ============================================================================
+* trim_column.sp      trim deck template, filled per run
+* ============================================================================
 
 .include "{header}"
 .include "{netlist}"

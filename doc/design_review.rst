@@ -9,8 +9,8 @@ Readout column: design review record
 1. Scope
 ========
 
-The plan of the column was read against the specification before design
-work, three times by reads that had no part in writing it (ordinary
+The architecture of the column was read against the specification before
+design work, three times by reads that had no part in writing it (ordinary
 operation, limits and mode changes, budgets), and a second time later for
 operating cases. Each finding below was worked as a concrete case. The table
 keeps the failing case, its severity, the fix taken in the design or the
@@ -138,7 +138,7 @@ The findings on the budgets are listed in the following table.
      - Fix or reason for none
      - Covered by
    * - 3.1
-     - The plan's own device sizes give about 8 mV offset sigma. With the
+     - The architecture's first device sizes give about 8 mV offset sigma. With the
        larger pair, the decision delay at ff_hot grows toward 320 ns.
      - blocks the offset row
      - As 2.2, with the delay recomputed on the larger pair.
@@ -174,7 +174,7 @@ time of the trim and convert runs.
 5. Operating cases
 ==================
 
-A later read of the plan worked operating cases through it. Its findings are
+A later read of the architecture worked operating cases through it. Its findings are
 listed in the following table.
 
 .. list-table::

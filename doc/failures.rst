@@ -40,7 +40,7 @@ with its cause and the fix taken.
      - A 1/0.5 pfet did not match the load's current density.
      - Second stage of 1/1, which leaves 0.0 to 0.2 mV.
    * - The offset trim step was 1.2 mV at ff_hot with 0.84/11 units.
-     - The clamp attenuates the ramp more than the plan assumed, so each
+     - The clamp attenuates the ramp more than the first budget assumed, so each
        unit is worth more at the ramp.
      - Units lengthened to 0.84/15.
    * - A reset device of L 1 um raised the reset leakage at ff_hot from
@@ -56,7 +56,18 @@ with its cause and the fix taken.
    * - A dark column drooped 0.26 mV/us in the convert bench.
      - ngspice's default gmin of 1 pS discharges the photodiode node at
        0.6 pA. The node's own junctions leak about 1 fA.
-     - The transient benches of the whole column set gmin to 1e-15.
+     - The transient benches of the whole column set gmin to 1e-14.
+   * - At ff_hot an over-range line returned code 910 with ``over`` clear.
+     - The line drives pd below ground, where the lvt reset device turns on
+       and clamps it. After the strobe ends the device keeps conducting at
+       70 C and pulls pd back up, and the column rose 120 mV during the
+       conversion until it crossed the ramp.
+     - Open, and listed in the pending list. A reset gate held below
+       ground while off, or an over-range check at the start of the
+       conversion, are the candidate fixes.
+   * - At ff_hot a mid-scale column drifted 2.3 LSB over the conversion.
+     - The same reset device leaks into pd at 70 C with the strobe off.
+     - Open, and listed in the pending list with the reset leakage.
 
 2. Benches and logic
 ====================
@@ -79,6 +90,12 @@ in the following table.
        the clock's edge, and Icarus counts both 0 to X and X to 1 as rising
        edges.
      - in_low and in_high both at vdd/2.
+   * - The column moved 336 uV in the last microsecond before the clamp
+       opened, on the line after a change of offset trim code.
+     - The trim switches kick vbn, which the column bias shares, and the
+       bench changed the code 1 us before the line.
+     - The bench changes the trim codes 7 us before the next line. In use
+       the codes are static.
    * - The noise bench gave an attenuation of 3e5.
      - A 1 A probe current coupled through the shared bias and references
        into the other circuits of the deck.
