@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MS L=4 W=0.42 nf=1 mult=85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=col}
-C {lab_pin.sym} 230 0 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 230 0 0 0 {name=l6 lab=sink_gate}
 C {lab_pin.sym} 270 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=ML0 L=4 W=0.42 nf=1 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=gate3}
 C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=MP0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 220 0 1 {name=l25 lab=vbn}
+C {lab_pin.sym} 520 220 0 1 {name=l25 lab=sink_gate}
 C {lab_pin.sym} 480 250 0 0 {name=l26 lab=bt0}
 C {lab_pin.sym} 520 280 0 1 {name=l27 lab=gate0}
 C {lab_pin.sym} 520 250 0 1 {name=l28 lab=vss}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 480 570 0 0 {name=l38 lab=bt0}
 C {lab_pin.sym} 520 600 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 520 570 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 220 0 1 {name=l41 lab=vbn}
+C {lab_pin.sym} 720 220 0 1 {name=l41 lab=sink_gate}
 C {lab_pin.sym} 680 250 0 0 {name=l42 lab=bt1}
 C {lab_pin.sym} 720 280 0 1 {name=l43 lab=gate1}
 C {lab_pin.sym} 720 250 0 1 {name=l44 lab=vss}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 680 570 0 0 {name=l54 lab=bt1}
 C {lab_pin.sym} 720 600 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 720 570 0 1 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MP2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l57 lab=vbn}
+C {lab_pin.sym} 920 220 0 1 {name=l57 lab=sink_gate}
 C {lab_pin.sym} 880 250 0 0 {name=l58 lab=bt2}
 C {lab_pin.sym} 920 280 0 1 {name=l59 lab=gate2}
 C {lab_pin.sym} 920 250 0 1 {name=l60 lab=vss}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 880 570 0 0 {name=l70 lab=bt2}
 C {lab_pin.sym} 920 600 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 920 570 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 220 0 1 {name=l73 lab=vbn}
+C {lab_pin.sym} 1120 220 0 1 {name=l73 lab=sink_gate}
 C {lab_pin.sym} 1080 250 0 0 {name=l74 lab=bt3}
 C {lab_pin.sym} 1120 280 0 1 {name=l75 lab=gate3}
 C {lab_pin.sym} 1120 250 0 1 {name=l76 lab=vss}
@@ -137,3 +137,11 @@ C {ipin.sym} -400 -50 0 0 {name=p6 lab=bt0}
 C {ipin.sym} -400 -20 0 0 {name=p7 lab=bt1}
 C {ipin.sym} -400 10 0 0 {name=p8 lab=bt2}
 C {ipin.sym} -400 40 0 0 {name=p9 lab=bt3}
+T {isolation: 100 kOhm poly into the sink gates, 0.1 us with their 1.2 pF, so comparator kicks on vbn do not reach the column current} -200 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R2 W=0.35 L=110 model=res_high_po mult=1}
+C {lab_pin.sym} 0 670 0 0 {name=l200 lab=vbn}
+C {lab_pin.sym} 0 730 0 0 {name=l201 lab=sink_gate}
+C {lab_pin.sym} -20 700 0 0 {name=l202 lab=vss}
+C {devices/capa.sym} 150 700 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 150 670 0 0 {name=l203 lab=sink_gate}
+C {lab_pin.sym} 150 730 0 0 {name=l204 lab=vss}

@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 -410 0 1 {name=l23 lab=stage}
 C {lab_pin.sym} 620 -440 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M7 L=4 W=0.42 nf=1 mult=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l25 lab=stage}
-C {lab_pin.sym} 580 -80 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 580 -80 0 0 {name=l26 lab=stage_bias}
 C {lab_pin.sym} 620 -50 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 620 -80 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -360 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -77,3 +77,8 @@ C {ipin.sym} -500 -180 0 0 {name=p5 lab=inn}
 C {iopin.sym} -500 -150 0 0 {name=p6 lab=outa}
 C {iopin.sym} -500 -120 0 0 {name=p7 lab=outb}
 C {opin.sym} -500 -90 0 0 {name=p8 lab=out}
+T {isolation: 100 kOhm poly keeps the second stage's edges, coupled through the sink's gate-drain overlap, off the shared vbn} 400 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1 W=0.35 L=110 model=res_high_po mult=1}
+C {lab_pin.sym} 500 170 0 0 {name=l200 lab=vbn}
+C {lab_pin.sym} 500 230 0 0 {name=l201 lab=stage_bias}
+C {lab_pin.sym} 480 200 0 0 {name=l202 lab=vss}

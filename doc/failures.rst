@@ -90,12 +90,17 @@ in the following table.
        the clock's edge, and Icarus counts both 0 to X and X to 1 as rising
        edges.
      - in_low and in_high both at vdd/2.
-   * - The column moved 336 uV in the last microsecond before the clamp
-       opened, on the line after a change of offset trim code.
-     - The trim switches kick vbn, which the column bias shares, and the
-       bench changed the code 1 us before the line.
-     - The bench changes the trim codes 7 us before the next line. In use
-       the codes are static.
+   * - The column moved up to 1.1 mV in the last microsecond before the
+       clamp opened, on lines whose offset code left the comparator high
+       under the clamp.
+     - With both inputs clamped to vref the comparator rests at its trip
+       point and its second stage toggles. Each edge kicks vbn through the
+       gate-drain capacitance of the 2 uA sink, and vbn also set the column
+       current.
+     - The column sinks take vbn through 100 kOhm of high-resistance poly,
+       which filters the kicks with their own 1.2 pF. This also lowered the
+       column's readout noise at tt from 314 to 273 uV. The bench changes
+       trim codes 7 us before a line, away from the settle phase.
    * - The noise bench gave an attenuation of 3e5.
      - A 1 A probe current coupled through the shared bias and references
        into the other circuits of the deck.
