@@ -97,10 +97,13 @@ in the following table.
        point and its second stage toggles. Each edge kicks vbn through the
        gate-drain capacitance of the 2 uA sink, and vbn also set the column
        current.
-     - The column sinks take vbn through 100 kOhm of high-resistance poly,
-       which filters the kicks with their own 1.2 pF. This also lowered the
-       column's readout noise at tt from 314 to 273 uV. The bench changes
-       trim codes 7 us before a line, away from the settle phase.
+     - The column sinks and the comparator's second-stage sink take vbn
+       through 100 kOhm of high-resistance poly each. This took the movement
+       from 1114 to 249 uV and lowered the readout noise at tt from 314 to
+       273 uV. A 1.7 pF gate capacitor on the sink gates made it 320 uV and
+       was removed, so the rest comes through the clamp capacitor and the
+       follower into pd. Still open at 249 uV, and listed in the pending
+       list. The bench changes trim codes 7 us before a line.
    * - The noise bench gave an attenuation of 3e5.
      - A 1 A probe current coupled through the shared bias and references
        into the other circuits of the deck.

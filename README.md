@@ -37,7 +37,30 @@ run named beside it. Every figure comes from the schematic, simulated with
 junction areas and estimated wire loads. No block is drawn yet, so no figure
 is from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.651 V | 0.576 V | 0.598 V | linearity |
+| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.588 mV | 0.924 mV | 0.552 mV | trim |
+| Comparator offset sigma before trim, 30 samples | reported | 5.82 mV | 6.34 mV | 5.47 mV | trim |
+| Column bias error after trim, nominal | at most 5 % | 0.01 % | 0.95 % | 0.99 % | trim |
+| Column bias error after trim, worst of 30 samples | at most 5 % | 1.06 % | 0.92 % | 1.19 % | trim |
+| Decision delay at 5 mV overdrive | at most 300 ns | 26.1 ns | 25.4 ns | 31.8 ns | decision |
+| Readout noise, column-referred | at most 600 uV | 365 uV | SS_NOISE | FF_NOISE | noise |
+| Pixel reset noise, column-referred | reported | 622 uV | 582 uV | 664 uV | noise |
+| Power during conversion | at most 40 uW | POWER | | | power |
+| Code error of a mid-scale line | at most 6 LSB | 0.32 LSB | 1.61 LSB | 0.67 LSB | convert |
+| Model swing against the transistors | at most 2 % | not built | | | model |
+| Logic bench, reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow |
+
+The column's own rows, from the same runs, are given in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Dark code, offset trim at 14 and 18 | 10 to 60 | 26, 17 | 26, 12 | 26, 25 |
+| Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 910, clear (unmet) |
+| Column movement in the last microsecond before the clamp opens | at most 100 uV | SETTLE | | |
+| Mid-scale column drift over the conversion | at most 1 LSB | 0.11 LSB | 0.10 LSB | 2.34 LSB (unmet) |
+| Reset off current at the floor of the window | at most 0.3 pA | 0.118 pA | 0.006 pA | 2.81 pA (unmet) |
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
