@@ -159,14 +159,16 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
 set num_threads=1
 save i(vdd) i(vlogic) i(vsource) i(vclk) v(vdd) v(clk_drive) v(strobe) v(convert) v(cmp_s1)
 
-* The step stays at the simulator's default of 1 ns. Short runs with a larger
-* step (2 ns to 20 ns, trap or gear, chgtol down to 1e-16) broke the line
-* sequence of the kit-cell logic, with the phase timer miscounting, and one of
-* two runs at 1 ns broke it too. The sequence is therefore checked below, and
-* no power is printed when it breaks. At 1 ns the 1024 clocks would take about
-* 50 minutes on one core, so the run covers reset, settle, exposure and the
-* first 300 clocks of the conversion, and the power is the average over those
-* 300 clocks.
+* The truncation tolerance is tightened from 7 to 1. At the default, steps of
+* 0.4 ns across a clock edge let the kit-cell flip-flops switch before their
+* clock had crossed the threshold, and the phase timer miscounted. At 1 the
+* timer is better but still not exact (a logic-only run at 1 ns once ended the
+* settle phase a clock early), and this deck at 5 ns broke the sequence, so
+* the step stays at 1 ns. The sequence is checked below, and no power is
+* printed when it breaks. The 1024 clocks would take over an hour on one core,
+* so the run covers reset, settle, exposure and the first 300 clocks of the
+* conversion, and the power is the average over those 300 clocks.
+option trtol=1
 tran 1n 35.2u
 
 * conversion window, taken after the strobe so that no earlier edge counts

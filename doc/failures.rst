@@ -141,3 +141,20 @@ in the following table.
      - Outputs were checked 1 ns after the clock while the kit's unit
        delays put them later.
      - Outputs checked 5 ns after the edge. The logic was not at fault.
+   * - The kit-cell logic in the power bench lost its line sequence in some
+       runs (the timer counting 0, 1, 2, 7, clamp never falling), more often
+       at larger time steps.
+     - Two causes were found. The timer and the line state sat behind two
+       clock gates with unbalanced loads, a skew race at transistor level.
+       ngspice's default truncation-error control also let flip-flop
+       outputs flip while the gated clock was still at 0.6 V.
+     - The timer and the line state share one gated clock, the second
+       synchroniser stage samples on the falling edge, and the capture
+       register loads the count alone. The power bench runs with trtol 1
+       and guards the sequence before it prints a figure.
+   * - The power bench could not run the whole 1024-clock conversion.
+     - The kit-cell logic costs about 23 s of simulation per microsecond at
+       the step it needs, over an hour for the conversion.
+     - The bench averages over the first 300 clocks of the conversion,
+       which include the capture, and says so.
+

@@ -32,18 +32,49 @@ module column_logic (
   // --------------------------------------------------------------------------
   // Second synchroniser stage
   // --------------------------------------------------------------------------
+  // This stage samples on the falling edge, so its output moves half a clock
+  // away from every rising-edge register. The first stage (rising edge) still
+  // leaves cmp_s1 half a clock to resolve.
   logic cmp_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)
       cmp_sync <= 1'b0;
     else
       cmp_sync <= cmp_s1;
 
   // --------------------------------------------------------------------------
+  // Sequence clock
+  // --------------------------------------------------------------------------
+  // The timer and the line state share one gated net, so no path between them
+  // depends on clock skew. Both gates latch their enables while clk is low.
+  // cmp_sync moves on the falling edge, count must step away from the rising
+  // edge, and the state moves only after the gated edge, which follows the
+  // latch closing on the rising edge of clk.
+  logic sequence_clk;
+  logic counting;
+  logic begin_line;
+  logic conversion_end;
+  logic arm;
+  logic capture;
+  logic armed;
+  logic captured;
+
+  assign counting       = sel && !convert;
+  assign begin_line     = start && !sel;
+  assign conversion_end = convert && count == FULL_SCALE;
+  assign arm            = convert && !armed && !cmp_sync;
+  assign capture        = convert && armed && !captured && cmp_sync;
+
+  clock_gate sequence_gate (
+    .clk       (clk),
+    .enable    (counting || begin_line || conversion_end || arm || capture),
+    .gated_clk (sequence_clk)
+  );
+
+  // --------------------------------------------------------------------------
   // Phase timer, 10 clocks per microsecond
   // --------------------------------------------------------------------------
-  logic       timer_clk;
   logic [3:0] tick;
   logic [7:0] elapsed_us;
   logic [7:0] next_us;
@@ -54,53 +85,33 @@ module column_logic (
   assign next_us   = elapsed_us + 8'd1;
   assign timed_end = tick == LAST_TICK && next_us == phase_us;
 
-  clock_gate timer_gate (
-    .clk       (clk),
-    .enable    (sel && !convert),
-    .gated_clk (timer_clk)
-  );
-
-  // The timer is cleared at every phase end, so it holds zero while gated off.
-  always_ff @(posedge timer_clk or negedge rst_n)
+  // The timer is cleared at every phase end, so it holds zero outside the
+  // timed phases while the sequence clock runs for the other state.
+  always_ff @(posedge sequence_clk or negedge rst_n)
     if (!rst_n) begin
       tick       <= '0;
       elapsed_us <= '0;
-    end else if (timed_end) begin
-      tick       <= '0;
-      elapsed_us <= '0;
-    end else if (tick == LAST_TICK) begin
-      tick       <= '0;
-      elapsed_us <= next_us;
-    end else begin
-      tick <= tick + 4'd1;
+    end else if (counting) begin
+      if (timed_end) begin
+        tick       <= '0;
+        elapsed_us <= '0;
+      end else if (tick == LAST_TICK) begin
+        tick       <= '0;
+        elapsed_us <= next_us;
+      end else begin
+        tick <= tick + 4'd1;
+      end
     end
 
   // --------------------------------------------------------------------------
   // Line sequence and capture flags
   // --------------------------------------------------------------------------
-  logic control_clk;
-  logic armed;
-  logic captured;
-  logic begin_line;
-  logic conversion_end;
   logic phase_end;
-  logic arm;
-  logic capture;
 
-  assign begin_line     = start && !sel;
-  assign conversion_end = convert && count == FULL_SCALE;
-  assign phase_end      = convert ? conversion_end : sel && timed_end;
-  assign arm            = convert && !armed && !cmp_sync;
-  assign capture        = convert && armed && !captured && cmp_sync;
-
-  clock_gate control_gate (
-    .clk       (clk),
-    .enable    (begin_line || phase_end || arm || capture),
-    .gated_clk (control_clk)
-  );
+  assign phase_end = convert ? conversion_end : sel && timed_end;
 
   // The phase outputs are the state, so every one comes straight from a flip-flop.
-  always_ff @(posedge control_clk or negedge rst_n)
+  always_ff @(posedge sequence_clk or negedge rst_n)
     if (!rst_n) begin
       {sel, rst, clamp, strobe, convert} <= '0;
       {valid, over, armed, captured}     <= '0;
@@ -134,6 +145,9 @@ module column_logic (
   // --------------------------------------------------------------------------
   // Capture register
   // --------------------------------------------------------------------------
+  // The register loads count alone, since count is exactly full scale on the
+  // conversion-end edge. No data path then runs from the sequence clock into
+  // this clock, and count only has to hold across the rising edge.
   logic code_clk;
 
   clock_gate code_gate (
@@ -146,6 +160,6 @@ module column_logic (
     if (!rst_n)
       code <= '0;
     else
-      code <= capture ? count : FULL_SCALE;
+      code <= count;
 
 endmodule

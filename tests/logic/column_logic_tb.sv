@@ -39,8 +39,9 @@ module column_logic_tb;
   // --------------------------------------------------------------------------
   // One line
   // --------------------------------------------------------------------------
-  // cmp_s1 changes on falling edges: high from the cycle that shows count
-  // rise_count, low again from count fall_count. A line that starts high has
+  // cmp_s1 is decided on the falling edge that shows count rise_count (high)
+  // or fall_count (low), and changes 1 ns after the next rising edge, as the
+  // first synchroniser stage would drive it. A line that starts high has
   // cmp_s1 high before conversion. Outputs are checked 5 ns after each rising
   // edge so that the same bench runs on the unit-delay kit-cell netlist.
   task automatic read_line(input int length_us, input int start_clocks, input bit starts_high,
@@ -49,6 +50,7 @@ module column_logic_tb;
     int convert_at;
     int end_at;
     logic [4:0] expected;
+    logic cmp_next;
 
     lines++;
     exposure   = length_us[7:0];
@@ -56,12 +58,14 @@ module column_logic_tb;
     end_at     = convert_at + 1024;
 
     @(negedge clk);
-    start  = 1'b1;
-    cmp_s1 = starts_high;
+    start    = 1'b1;
+    cmp_s1   = starts_high;
+    cmp_next = starts_high;
 
     for (int edge_index = 0; edge_index <= end_at + 2; edge_index++) begin
       @(posedge clk);
-      #OUTPUT;
+      #1 cmp_s1 = cmp_next;
+      #(OUTPUT - 1);
       expected = {edge_index < end_at, edge_index < 10, edge_index < 30,
                   edge_index >= 30 && edge_index < convert_at,
                   edge_index >= convert_at && edge_index < end_at};
@@ -79,13 +83,13 @@ module column_logic_tb;
       if (edge_index + 1 >= start_clocks)
         start = 1'b0;
       if (convert && count == fall_count)
-        cmp_s1 = 1'b0;
+        cmp_next = 1'b0;
       if (convert && count == rise_count)
-        cmp_s1 = 1'b1;
+        cmp_next = 1'b1;
       if (bounce_count != NONE && convert && count == bounce_count)
-        cmp_s1 = 1'b0;
+        cmp_next = 1'b0;
       if (bounce_count != NONE && convert && count == bounce_count + 2)
-        cmp_s1 = 1'b1;
+        cmp_next = 1'b1;
     end
 
     if (code !== expected_code[9:0] || over !== expected_over) begin
