@@ -32,34 +32,45 @@ cancel to first order.
 
 ## 1. Results
 
-The table below gives each row of the specification with the figure of the
-run named beside it. Every figure comes from the schematic, simulated with
-junction areas and estimated wire loads. No block is drawn yet, so no figure
-is from an extracted layout.
+The table below gives each row of the specification with its figure at each
+corner, from the `make check` run of `.ci/run` on a clean clone of this
+revision (2026-12-24, wall time 29 minutes). Every figure comes from the
+schematic, simulated with junction areas and estimated wire loads. No block
+is drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.651 V | 0.576 V | 0.598 V | linearity |
-| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.588 mV | 0.924 mV | 0.552 mV | trim |
-| Comparator offset sigma before trim, 30 samples | reported | 5.82 mV | 6.34 mV | 5.47 mV | trim |
+| Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.652 V | 0.575 V | 0.598 V | linearity |
+| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.613 mV | 0.975 mV | 0.622 mV | trim |
+| Comparator offset sigma before trim, 30 samples | reported | 6.60 mV | 7.04 mV | 6.28 mV | trim |
 | Column bias error after trim, nominal | at most 5 % | 0.01 % | 0.95 % | 0.99 % | trim |
 | Column bias error after trim, worst of 30 samples | at most 5 % | 1.06 % | 0.92 % | 1.19 % | trim |
-| Decision delay at 5 mV overdrive | at most 300 ns | 26.1 ns | 25.4 ns | 31.8 ns | decision |
-| Readout noise, column-referred | at most 600 uV | 365 uV | SS_NOISE | FF_NOISE | noise |
+| Decision delay at 5 mV overdrive | at most 300 ns | 27.2 ns | 26.5 ns | 31.8 ns | decision |
+| Readout noise, column-referred | at most 600 uV | 334 uV | 311 uV | 377 uV | noise |
 | Pixel reset noise, column-referred | reported | 622 uV | 582 uV | 664 uV | noise |
-| Power during conversion | at most 40 uW | POWER | | | power |
-| Code error of a mid-scale line | at most 6 LSB | 0.32 LSB | 1.61 LSB | 0.67 LSB | convert |
+| Power during conversion | at most 40 uW | 17.6 uW | | | power |
+| Code error of a mid-scale line | at most 6 LSB | 0.32 LSB | 1.11 LSB | 0.24 LSB | convert |
 | Model swing against the transistors | at most 2 % | not built | | | model |
-| Logic bench, reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow |
+| Logic bench, reset test, flow slack and violations | no failure, no negative slack | not built | | | logic, flow |
 
-The column's own rows, from the same runs, are given in the following table.
+The offset is referred to the ramp, so it includes the clamp's attenuation
+at the comparator inputs. The noise is an estimate from .noise spectra and
+the sampled kT/C, because ngspice has no periodic noise analysis. The power
+is averaged over the first 300 clocks of the conversion, which include the
+capture, because the logic as kit cells costs over an hour for the whole
+conversion. Its parts at tt are 13.3 uW for the analog blocks and the
+synchroniser, 3.6 uW for the 2 uA reference, 0.75 uW for the logic and
+0.01 uW for its clock pins.
+
+The column's own rows, from the same run, are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dark code, offset trim at 14 and 18 | 10 to 60 | 26, 17 | 26, 12 | 26, 25 |
-| Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 910, clear (unmet) |
-| Column movement in the last microsecond before the clamp opens | at most 100 uV | SETTLE | | |
-| Mid-scale column drift over the conversion | at most 1 LSB | 0.11 LSB | 0.10 LSB | 2.34 LSB (unmet) |
+| Dark code, offset trim at 14 and 18 | 10 to 60 | 26, 17 | 27, 13 | 27, 18 |
+| Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 911, clear (unmet) |
+| Every line ends with `valid` | 5 of 5 | 5 | 5 | 5 |
+| Column movement in the last microsecond before the clamp opens | at most 100 uV | 249 uV (unmet) | 177 uV (unmet) | 309 uV (unmet) |
+| Mid-scale column drift over the conversion | at most 1 LSB | 0.11 LSB | 0.10 LSB | 2.17 LSB (unmet) |
 | Reset off current at the floor of the window | at most 0.3 pA | 0.118 pA | 0.006 pA | 2.81 pA (unmet) |
 
 Rows that are not met, and parts that are not built yet, are listed in
