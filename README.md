@@ -34,7 +34,7 @@ cancel to first order.
 
 The table below gives each row of the specification with its figure at each
 corner, from the `make check` run of `.ci/run` on a clean clone of this
-revision (2026-12-24, wall time 29 minutes). Every figure comes from the
+revision (2026-12-24, wall time 31 minutes). Every figure comes from the
 schematic, simulated with junction areas and estimated wire loads. No block
 is drawn yet, so no figure is from an extracted layout.
 
