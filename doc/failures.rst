@@ -85,6 +85,13 @@ in the following table.
    * - ngspice crashed (signal 11) at the start of the convert run.
      - A dac_bridge had 17 inputs and 16 outputs.
      - Equal vector widths on every bridge.
+   * - The convert run at ff_hot aborted with "Too many iterations without
+       convergence".
+     - The ramp model's integrator node held only a capacitor and a current
+       source, so its operating point was singular and the transient started
+       from a poor fallback.
+     - A 1 TOhm resistor to ground on that node (1 GOhm in the power bench),
+       whose time constant leaves the ramp untouched.
    * - Line phases ran 30 % long and the last line fell off the run.
      - An adc_bridge with in_low below in_high passes an unknown state on
        the clock's edge, and Icarus counts both 0 to X and X to 1 as rising
