@@ -10,7 +10,7 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic convert check test signoff pending clean
+.PHONY: all netlists logic layout convert check test signoff pending clean
 
 all: netlists logic convert
 
@@ -22,10 +22,25 @@ netlists: $(NETLISTS)
 # xschem needs its user folder, and an in-memory undo buffer when runs overlap
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
 	@test -s $@
 
 include rtl/logic.mk
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each script draws one block and writes its GDS into the folder it runs in.
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUTS        := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Main job: one line of each kind through the whole column
@@ -40,7 +55,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-signoff: netlists logic
+signoff: netlists logic layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

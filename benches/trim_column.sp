@@ -13,13 +13,18 @@ Column current and comparator offset at one trim setting
 .param ot0={ot0} ot1={ot1} ot2={ot2} ot3={ot3} ot4={ot4}
 
 * ---------------------------------------------------------------------------
-* Tester levels and timing
+* Tester levels and timing, as in a line read
 * ---------------------------------------------------------------------------
-.param dark=0.5 ramp0=0.9 pedestal=30m slope=2k
-.param release=2u start=3u stop=33u
+* The clamp opens at 3.2 us with the pedestal, park falls 1 us later and the
+* tester ramp falls at 2 mV/us from 5.2 us. The 30 mV pedestal leaves a
+* window of -30 to +30 mV for the untrimmed offset.
+.param ramp0=0.9 pedestal=30m slope=2k
+.param release=3.2u park_end=4.2u start=5.2u stop=35.2u
 
 vsupply  vdd     0       {{vdd}}
 iref     vdd     iref    2u
+vdrain   rdsrc   0       0.65
+rdrain   rdsrc   vrd     100
 vreference refsrc 0      1.3
 rreference refsrc vref   1k
 
@@ -43,38 +48,54 @@ roff2    ot2src  ot2 1k
 roff3    ot3src  ot3 1k
 roff4    ot4src  ot4 1k
 
-* column held at a dark level, its current read in vsense
-vdark    darksrc 0       {{dark}}
-vsense   darksrc colm    0
-rcolumn  colm    col     10k
-ccolumn  col     0       0.7p
+* ---------------------------------------------------------------------------
+* Dark pixel on its column, so the column sits at a dark line's level
+* ---------------------------------------------------------------------------
+vrst     rstsrc  0 pwl(0 0 0.2u 0 0.202u {{vdd}} 1.2u {{vdd}} 1.202u 0)
+rrst     rstsrc  rst     500
+vsel     selsrc  0       {{vdd}}
+rsel     selsrc  sel     500
+cpd      pd      0       5f
+xpixel   vdd 0 vrd rst sel pd col                    pixel
+xline    col vrd 0                                   column_line
 
-* clamp released as in a line read, then the tester ramp
-vclamp   clampsrc 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release+5n}} 0)
-rclamp   clampsrc clamp  1k
-vramp    rampsrc 0 pwl(0 {{ramp0}} {{release+0.5u}} {{ramp0}} {{release+0.51u}} {{ramp0+pedestal}}
+* the column current is read in vsense, between the column and its sink
+vsense   col     colsink 0
+
+* ---------------------------------------------------------------------------
+* Clamp, park and the tester ramp
+* ---------------------------------------------------------------------------
+vclamp   clampsrc 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release+2n}} 0)
+rclamp   clampsrc clamp  500
+vpark    parksrc  0 pwl(0 {{vdd}} {{park_end}} {{vdd}} {{park_end+2n}} 0)
+rpark    parksrc  park   500
+vramp    rampsrc 0 pwl(0 {{ramp0}} {{release}} {{ramp0}} {{release+0.2u}} {{ramp0+pedestal}}
 +                      {{start}} {{ramp0+pedestal}} {{stop}} {{ramp0+pedestal-slope*(stop-start)}})
 rramp    rampsrc ramp    1k
 
 * ---------------------------------------------------------------------------
 * Column bias, clamp, comparator and trim
 * ---------------------------------------------------------------------------
-xbias    vdd 0 iref col vbn bt0 bt1 bt2 bt3          column_bias
-xclamp   vdd 0 clamp vref col ramp inp inn          clamp
-xcomp    vdd 0 vbn inp inn outa outb out            comparator
-xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4    offset_trim
-cflop    out 0 2f
+xbias    vdd 0 iref colsink vbn bt0 bt1 bt2 bt3      column_bias
+xclamp   vdd 0 clamp vref col ramp inp inn           clamp
+xcomp    vdd 0 vbn park inp inn outa outb out        comparator
+xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4     offset_trim
+vclock   clk     0       0
+xflop    clk out 0 0 vdd vdd q                       sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(out) v(ramp) i(vsense) v(vdd)
-tran 5n 33u
+* The default gmin of 1 pS discharges the dark photodiode at 0.6 pA.
+option gmin=1e-14
+save v(out) v(ramp) v(col) i(vsense) v(vdd)
+tran 5n 35.2u
 let half = 0.5*v(vdd)[0]
-meas tran column_a find i(vsense) at=1.5u
-meas tran ramp_clamped find v(ramp) at=1.5u
-meas tran out_start find v(out) at=2.95u
-meas tran ramp_trip find v(ramp) when v(out)=half rise=1 from=3u
-print column_a ramp_clamped out_start ramp_trip
+meas tran column_a find i(vsense) at=3u
+meas tran column_v find v(col) at=3u
+meas tran ramp_clamped find v(ramp) at=3u
+meas tran out_start find v(out) at=5.15u
+meas tran ramp_trip find v(ramp) when v(out)=half rise=1 from=5.2u
+print column_a column_v ramp_clamped out_start ramp_trip
 print @m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xcomp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xbias.xmr.msky130_fd_pr__nfet_01v8[delvto] @m.xtrim.xmu4.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

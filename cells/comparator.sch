@@ -11,7 +11,6 @@ T {tail: 200 reference units, 4 uA} 60 -130 0 0 0.2 0.2 {}
 T {second stage: lvt 1/1 balances the load density, so no systematic offset} 660 -490 0 0 0.2 0.2 {}
 T {second-stage sink: 100 reference units, 2 uA} 660 -130 0 0 0.2 0.2 {}
 T {output inverter: drives one flip-flop D pin} 960 -330 0 0 0.2 0.2 {}
-T {estimated wire loads} -520 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 -280 0 0 {name=l2 lab=inp}
@@ -57,21 +56,10 @@ C {lab_pin.sym} 920 -250 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 880 -220 0 0 {name=l34 lab=stage}
 C {lab_pin.sym} 920 -190 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 920 -220 0 1 {name=l36 lab=vss}
-C {devices/capa.sym} -480 140 0 0 {name=C1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -480 110 0 0 {name=l37 lab=outa}
-C {lab_pin.sym} -480 170 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} -380 140 0 0 {name=C2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -380 110 0 0 {name=l39 lab=outb}
-C {lab_pin.sym} -380 170 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} -280 140 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -280 110 0 0 {name=l41 lab=tail}
-C {lab_pin.sym} -280 170 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} -180 140 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -180 110 0 0 {name=l43 lab=stage}
-C {lab_pin.sym} -180 170 0 0 {name=l44 lab=vss}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -240 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -500 -225 0 0 {name=p9 lab=park}
 C {ipin.sym} -500 -210 0 0 {name=p4 lab=inp}
 C {ipin.sym} -500 -180 0 0 {name=p5 lab=inn}
 C {iopin.sym} -500 -150 0 0 {name=p6 lab=outa}
@@ -82,3 +70,26 @@ C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1 W=0.35 L=110 model=res_hig
 C {lab_pin.sym} 500 170 0 0 {name=l200 lab=vbn}
 C {lab_pin.sym} 500 230 0 0 {name=l201 lab=stage_bias}
 C {lab_pin.sym} 480 200 0 0 {name=l202 lab=vss}
+T {park: 0.42/0.15 shorts outb to the tail, so outb rests at its floor under the clamp} 360 -200 0 0 0.2 0.2 {}
+T {dummy on outa, gate off, balances the switch's junction and overlap} 360 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -150 0 1 {name=l210 lab=outb}
+C {lab_pin.sym} 380 -120 0 0 {name=l211 lab=park}
+C {lab_pin.sym} 420 -90 0 1 {name=l212 lab=tail}
+C {lab_pin.sym} 420 -120 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -120 0 0 {name=MKD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -150 0 1 {name=l214 lab=outa}
+C {lab_pin.sym} 480 -120 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 520 -90 0 1 {name=l216 lab=tail}
+C {lab_pin.sym} 520 -120 0 1 {name=l217 lab=vss}
+T {neutralisers: lvt 2.4/2, gate on the far input, drain and source on the output; their channel charge matches the pair's drain kick as outb leaves its floor, so the kick is common to both inputs} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MN1 L=2 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 1 {name=l220 lab=outb}
+C {lab_pin.sym} -20 -560 0 0 {name=l221 lab=inp}
+C {lab_pin.sym} 20 -530 0 1 {name=l222 lab=outb}
+C {lab_pin.sym} 20 -560 0 1 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MN2 L=2 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -590 0 1 {name=l224 lab=outa}
+C {lab_pin.sym} 180 -560 0 0 {name=l225 lab=inn}
+C {lab_pin.sym} 220 -530 0 1 {name=l226 lab=outa}
+C {lab_pin.sym} 220 -560 0 1 {name=l227 lab=vss}

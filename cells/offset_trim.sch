@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {offset_trim.sch   5-bit offset-binary current steering trim} -520 -420 0 0 0.4 0.4 {}
-T {units: 0.84/15 from vbn, about 12 nA, under 1 % sigma; long L puts more current at ss, where the pair gm is highest} -20 60 0 0 0.2 0.2 {}
+T {units: 0.42/7 from the 0.42/4 reference, about 12 nA; at L = 7 the rise of the unit current with temperature follows the pair's falling gm, so the step holds 0.90 to 0.96 mV over corners} -20 60 0 0 0.2 0.2 {}
 T {switches: minimum size, the unit stays saturated below them} -20 -240 0 0 0.2 0.2 {}
 T {fixed unit into outb: code 16 steers 16 units each way} 1580 -80 0 0 0.2 0.2 {}
 T {select inverters: minimum size, static pins} -20 400 0 0 0.2 0.2 {}
-T {estimated wire loads} -520 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0 L=15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0 L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=unit0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -35,7 +34,7 @@ C {lab_pin.sym} 20 300 0 1 {name=l17 lab=ot0_b}
 C {lab_pin.sym} -20 330 0 0 {name=l18 lab=ot0}
 C {lab_pin.sym} 20 360 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 330 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MU1 L=15 W=0.84 nf=1 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MU1 L=7 W=0.42 nf=1 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l21 lab=unit1}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l23 lab=vss}
@@ -60,7 +59,7 @@ C {lab_pin.sym} 320 300 0 1 {name=l37 lab=ot1_b}
 C {lab_pin.sym} 280 330 0 0 {name=l38 lab=ot1}
 C {lab_pin.sym} 320 360 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 330 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MU2 L=15 W=0.84 nf=1 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MU2 L=7 W=0.42 nf=1 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=unit2}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l43 lab=vss}
@@ -85,7 +84,7 @@ C {lab_pin.sym} 620 300 0 1 {name=l57 lab=ot2_b}
 C {lab_pin.sym} 580 330 0 0 {name=l58 lab=ot2}
 C {lab_pin.sym} 620 360 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 620 330 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MU3 L=15 W=0.84 nf=1 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MU3 L=7 W=0.42 nf=1 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l61 lab=unit3}
 C {lab_pin.sym} 880 0 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l63 lab=vss}
@@ -110,7 +109,7 @@ C {lab_pin.sym} 920 300 0 1 {name=l77 lab=ot3_b}
 C {lab_pin.sym} 880 330 0 0 {name=l78 lab=ot3}
 C {lab_pin.sym} 920 360 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 920 330 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MU4 L=15 W=0.84 nf=1 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MU4 L=7 W=0.42 nf=1 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l81 lab=unit4}
 C {lab_pin.sym} 1180 0 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l83 lab=vss}
@@ -135,17 +134,11 @@ C {lab_pin.sym} 1220 300 0 1 {name=l97 lab=ot4_b}
 C {lab_pin.sym} 1180 330 0 0 {name=l98 lab=ot4}
 C {lab_pin.sym} 1220 360 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1220 330 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MUF L=15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MUF L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l101 lab=outb}
 C {lab_pin.sym} 1580 0 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 1620 30 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l104 lab=vss}
-C {devices/capa.sym} -480 140 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -480 110 0 0 {name=l105 lab=outa}
-C {lab_pin.sym} -480 170 0 0 {name=l106 lab=vss}
-C {devices/capa.sym} -380 140 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -380 110 0 0 {name=l107 lab=outb}
-C {lab_pin.sym} -380 170 0 0 {name=l108 lab=vss}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -240 0 0 {name=p3 lab=vbn}

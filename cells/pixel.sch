@@ -8,7 +8,6 @@ T {pixel.sch   3T active pixel, hard reset to vrd} -200 -300 0 0 0.4 0.4 {}
 T {reset: lvt so vrd passes at gate = vdd; L 0.5 keeps 70 C leakage low} 60 -230 0 0 0.2 0.2 {}
 T {follower: native 1/0.5 for a low VGS and full swing} 60 -80 0 0 0.2 0.2 {}
 T {select: 2/0.15 stays in triode over the swing} 60 70 0 0 0.2 0.2 {}
-T {estimated wire loads} -200 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vrd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=rst}
@@ -24,12 +23,6 @@ C {lab_pin.sym} 20 70 0 1 {name=l9 lab=sf}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=sel}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=col}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
-C {devices/capa.sym} -160 260 0 0 {name=C1 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} -160 230 0 0 {name=l13 lab=pd}
-C {lab_pin.sym} -160 290 0 0 {name=l14 lab=vss}
-C {devices/capa.sym} -60 260 0 0 {name=C2 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -60 230 0 0 {name=l15 lab=sf}
-C {lab_pin.sym} -60 290 0 0 {name=l16 lab=vss}
 C {iopin.sym} -300 -150 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -90 0 0 {name=p3 lab=vrd}

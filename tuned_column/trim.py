@@ -24,7 +24,6 @@ OFFSET_ZERO = 16
 OFFSET_PROBE = 24
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim_column.sp"
-RUN_SECONDS = 120
 
 
 class TrimError(RuntimeError):
@@ -183,11 +182,7 @@ class Sample:
             return self.runs[key]
         deck = write_deck(self.folder, self.header, self.netlist, bias, offset)
         log = deck.with_suffix(".log")
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                  text=True, timeout=RUN_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"{deck.name}: ngspice ran past {RUN_SECONDS} s") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise TrimError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
