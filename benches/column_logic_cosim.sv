@@ -6,7 +6,7 @@
 
 module column_logic_cosim (
   input  logic [11:0] inputs,
-  output logic [16:0] outputs
+  output logic [18:0] outputs
 );
 
   // --------------------------------------------------------------------------
@@ -21,6 +21,8 @@ module column_logic_cosim (
   logic       sel;
   logic       rst;
   logic       clamp;
+  logic       park;
+  logic       probe;
   logic       convert;
   logic       strobe;
   logic [9:0] code;
@@ -28,7 +30,7 @@ module column_logic_cosim (
   logic       over;
 
   assign {clk, rst_n, start, exposure, cmp_s1} = inputs;
-  assign outputs = {sel, rst, clamp, convert, strobe, valid, over, code};
+  assign outputs = {sel, rst, clamp, park, probe, convert, strobe, valid, over, code};
 
   // --------------------------------------------------------------------------
   // Shared counter
@@ -52,6 +54,8 @@ module column_logic_cosim (
     .sel      (sel),
     .rst      (rst),
     .clamp    (clamp),
+    .park     (park),
+    .probe    (probe),
     .convert  (convert),
     .strobe   (strobe),
     .code     (code),

@@ -13,6 +13,7 @@ Whole column converting dark, mid-scale and over-range lines
 .param bright   = 1.5n
 .param vramp0   = 0.9
 .param pedestal = 10m
+.param fullscale = 512m
 .param slope    = {0.5m/tclock}
 
 * ----------------------------------------------------------------------------
@@ -82,18 +83,20 @@ Rot0     ot0         0      1k
 Ain      [clk rst_n start exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 cmp_s1]
 +        [d_clk d_rst_n d_start d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0 d_cmp_s1] to_logic
 Alogic   [d_clk d_rst_n d_start d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0 d_cmp_s1]
-+        [d_sel d_rst d_clamp d_convert d_strobe d_valid d_over
++        [d_sel d_rst d_clamp d_park d_probe d_convert d_strobe d_valid d_over
 +         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] logic
-Aout     [d_sel d_rst d_clamp d_convert d_valid d_over
+Aout     [d_sel d_rst d_clamp d_park d_convert d_valid d_over
 +         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+        [sel_drive rst_drive clamp_drive convert valid_out over_out
++        [sel_drive rst_drive clamp_drive park_drive convert valid_out over_out
 +         code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] from_logic
+Aprobe   [d_probe] [probe] from_logic
 Astrobe  [d_strobe] [strobe] from_logic
 
 * the logic's output cells drive the column through their own resistance
 Rsel     sel_drive   sel    500
 Rrst     rst_drive   rst    500
 Rclamp   clamp_drive clamp  500
+Rpark    park_drive  park   500
 
 Bcode    code 0 V = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
 +        + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9)) / {vdd}
@@ -103,13 +106,18 @@ Bcode    code 0 V = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code
 * ----------------------------------------------------------------------------
 * A pedestal of 10 mV that rises as the clamp opens, and a fall of 0.5 mV per
 * clock while convert is high, from an integrator that the clamp resets.
+* While probe is high the ramp stands at its full-scale end, 512 mV below the
+* pedestal, and settles there through the same 30 ns as the pedestal.
 Bpedestal ped_raw 0  V = {pedestal} * (1 - v(clamp_drive) / {vdd})
 Rpedestal ped_raw ped 10k
 Cpedestal ped     0   3p
 Bfall     0 fall     I = {slope} * 1n * (v(convert) > {vdd/2} ? 1 : 0) - 1e-2 * v(fall) * v(clamp_drive) / {vdd}
 Cfall     fall     0   1n
 Rfall     fall     0   1T
-Bramp     ramp_drive 0 V = {vramp0} + v(ped) - v(fall)
+Bprobe    probe_raw 0 V = {fullscale} * v(probe) / {vdd}
+Rprobe    probe_raw dip 10k
+Cprobe    dip       0   3p
+Bramp     ramp_drive 0 V = {vramp0} + v(ped) - v(fall) - v(dip)
 Rramp     ramp_drive ramp 1k
 
 * ----------------------------------------------------------------------------
@@ -129,7 +137,7 @@ Cpd      pd 0 5f
 * ----------------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------------
-Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp pd
+Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp park pd
 +        bt0 bt1 bt2 bt3 ot0 ot1 ot2 ot3 ot4 cmp_s1 column
 
 * ----------------------------------------------------------------------------
@@ -141,7 +149,7 @@ set num_threads=1
 * The default gmin puts 1 pS on every node, which discharges the photodiode
 * at 0.6 pA. Its own junctions leak about 1 fA, and 10 fS leaves 6 fA.
 option gmin=1e-14
-save v(vdd) v(xcolumn.col) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
+save i(vdd) v(vdd) v(xcolumn.col) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
 tran 2n 621u
 
 meas tran supply find v(vdd) at=1u
@@ -153,6 +161,7 @@ let steps = vector(5)
 let drifts = vector(5)
 let settles = vector(5)
 let decided = vector(2)
+let clamped = vector(5)
 
 * line k: clamp opening, conversion start and end, code in the done phase
 * The column is read just before the clamp opens, ahead of its charge kick.
@@ -166,6 +175,9 @@ while line <= 5
   let tearlier = topen - 1.02u
   let tafter = tstart + 1u
   let tread = tstop + 1u
+  let tsettle = topen - 1.5u
+  meas tran iclamped avg i(vdd) from=$&tsettle to=$&tbefore
+  let clamped[index] = abs(iclamped)
   meas tran vopen find v(xcolumn.col) at=$&tbefore
   meas tran vearlier find v(xcolumn.col) at=$&tearlier
   meas tran vstart find v(xcolumn.col) at=$&tafter
@@ -210,10 +222,11 @@ let code_error_lsb = abs((codes[1] - codes[0]) - step_mid_mv / ramp_step_mv)
 let settle_uv = vecmax(abs(settles)) * 1e6
 let dark_shift_uv = steps[0] * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
+let clamp_current_ua = vecmax(clamped) * 1e6
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus
 print valid_lines over_dark over_mid over_flag
-print ramp_step_mv step_mid_mv settle_uv dark_shift_uv hold_drift_lsb
+print ramp_step_mv step_mid_mv settle_uv dark_shift_uv hold_drift_lsb clamp_current_ua
 print code_error_lsb
 .endc
 

@@ -1,81 +1,112 @@
-Comparator decision delay at 5 mV overdrive
+Comparator decision delay at 5 mV overdrive through the released clamp
 * ============================================================================
 * decision.sp         comparator decision delay at 5 mV overdrive
 * ============================================================================
 
+* The comparator is driven as in a line: both clamp halves sample a dark
+* column, the clamp opens with the pedestal, park falls, and the column then
+* falls 0.5 V as a bright pixel does, which leaves the comparator 0.5 V on
+* its low side. The ramp then falls to the trip point in three runs: a coarse
+* ramp, a fine ramp, and a step to 5 mV past the fine trip point.
+.param ramp0    = 0.9
+.param pedestal = 10m
+.param signal   = 0.5
+.param tclamp   = 2u
+.param tpark    = 3u
+.param tsignal  = 3.2u
+.param tramp    = 6u
+.param tend     = 36u
+.param level    = {ramp0 + pedestal}
+.param slope    = 25k
+
 * ---------------------------------------------------------------------------
-* Supply and bias
+* Supply, bias and trim at code 16
 * ---------------------------------------------------------------------------
-vsupply  vdd   0     {vdd}
-iref     vdd   iref  2u
-vcolumn  colsrc 0    0.45
-rcolumn  colsrc col  10k
-vbt0     bt0   0     0
-vbt1     bt1   0     0
-vbt2     bt2   0     0
-vbt3     bt3   0     {vdd}
-vtrim0   ot0   0     0
-vtrim1   ot1   0     0
-vtrim2   ot2   0     0
-vtrim3   ot3   0     0
-vtrim4   ot4   0     {vdd}
+vsupply  vdd      0      {vdd}
+iref     vdd      iref   2u
+vref     refsrc   0      1.3
+rref     refsrc   vref   1k
+vbt3     bt3src   0      {vdd}
+rbt3     bt3src   bt3    1k
+rbt0     bt0      0      1k
+rbt1     bt1      0      1k
+rbt2     bt2      0      1k
+vot4     ot4src   0      {vdd}
+rot4     ot4src   ot4    1k
+rot0     ot0      0      1k
+rot1     ot1      0      1k
+rot2     ot2      0      1k
+rot3     ot3      0      1k
+
+* ---------------------------------------------------------------------------
+* Column, clamp and park
+* ---------------------------------------------------------------------------
+* The column is a dark level behind the pixel's follower impedance, on the
+* line's 0.7 pF, carrying the bias sink's current.
+vcolumn  colsrc   0      pwl(0 0.7 {tsignal} 0.7 {tsignal+1u} {0.7-signal})
+rcolumn  colsrc   col    20k
+ccolumn  col      0      0.7p
+vclamp   clampsrc 0      pwl(0 {vdd} {tclamp} {vdd} {tclamp+2n} 0)
+rclamp   clampsrc clamp  500
+vpark    parksrc  0      pwl(0 {vdd} {tpark} {vdd} {tpark+2n} 0)
+rpark    parksrc  park   500
+
+* The ramp steps to level at tramp and falls from there at slope.
+vramp    rampsrc  0      pwl(0 {ramp0} {tclamp} {ramp0} {tclamp+30n} {ramp0+pedestal}
++                            {tramp} {ramp0+pedestal} {tramp+2n} {level}
++                            {tend} {level-slope*(tend-tramp-2n)})
+rramp    rampsrc  ramp   1k
+
 xbias    vdd 0 iref col vbn bt0 bt1 bt2 bt3                 column_bias
-
-* ---------------------------------------------------------------------------
-* Inputs
-* ---------------------------------------------------------------------------
-* vbase carries the search level, vstep the 0.5 V + 5 mV edge on top of it
-vref     refsrc 0     1.3
-rref     refsrc inn   10k
-cinn     inn    0     200f
-vbase    basesrc 0    1.3
-vstep    stepsrc basesrc pwl(0 0 2u 0 2.002u 0.505)
-rinp     stepsrc inp  10k
-cinp     inp    0     200f
-
-* ---------------------------------------------------------------------------
-* Comparator, trim at code 16, flip-flop D load
-* ---------------------------------------------------------------------------
-xcomp    vdd 0 vbn inp inn outa outb out                    comparator
+xclamp   vdd 0 clamp vref col ramp inp inn                  clamp
+xcomp    vdd 0 vbn park inp inn outa outb out               comparator
 xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4            offset_trim
-vclock   clk   0     0
+vclock   clk      0      0
 xflop    clk out 0 0 vdd vdd q                              sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(inp) v(out) v(stepsrc) v(vdd)
+save v(out) v(ramp) v(vdd)
 
-* trip point, coarse then fine
-dc vbase 1.25 1.35 0.5m
+* coarse trip point
+tran 2n 36u
 let half = 0.5*v(vdd)[0]
 let trip = -1
-meas dc trip when v(out)=half cross=1
+meas tran trip find v(ramp) when v(out)=half rise=1 from=6u
 if trip < 0
   echo "error: no coarse trip point"
   quit 1
 end
-let lo = trip - 1m
-let hi = trip + 1m
-dc vbase $&lo $&hi 10u
+let start = trip + 5m
+set startv = "$&start"
+
+* fine trip point, 1 mV/us from 5 mV above the coarse one
+alterparam level = $startv
+alterparam slope = 1k
+reset
+tran 2n 26u
 let half = 0.5*v(vdd)[0]
 let trip = -1
-meas dc trip when v(out)=half cross=1
+meas tran trip find v(ramp) when v(out)=half rise=1 from=6.1u
 if trip < 0
   echo "error: no fine trip point"
   quit 1
 end
 echo trip_v = $&trip
 
-* step from 0.5 V below the trip point to 5 mV above it
-let start = trip - 0.5
-let mid = trip - 0.2475
-set startv = "$&start"
-set midv = "$&mid"
-alter vbase dc = $startv
-tran 1n 4u
+* step from 0.5 V below the trip point to 5 mV past it
+let target = trip - 5m
+set targetv = "$&target"
+alterparam level = $targetv
+alterparam slope = 0
+reset
+tran 1n 9u
 let half = 0.5*v(vdd)[0]
+meas tran top find v(ramp) at=5.9u
+let middle = (top + $targetv) / 2
+set middlev = "$&middle"
 let delay = -1
-meas tran delay trig v(stepsrc) val=$midv rise=1 targ v(out) val=half rise=1
+meas tran delay trig v(ramp) val=$middlev fall=1 td=5.9u targ v(out) val=half rise=1 td=5.9u
 if delay < 0
   echo "error: output never rose after the step"
   quit 1

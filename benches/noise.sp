@@ -42,7 +42,7 @@ Xpixel   vdd 0 vrd 0 high pd col              pixel
 Xline    col vrd 0                            column_line
 Xbias    vdd 0 iref col vbn bt0 bt1 bt2 bt3   column_bias
 Xclamp   vdd 0 high vref col ramp inp inn     clamp
-Xcomp    vdd 0 vbn inp inn outa outb out      comparator
+Xcomp    vdd 0 vbn 0 inp inn outa outb out      comparator
 Xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4 offset_trim
 
 * ----------------------------------------------------------------------------
@@ -50,7 +50,7 @@ Xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4 offset_trim
 * ----------------------------------------------------------------------------
 Vinp     inp_c       0      1.3 ac 1
 Vinn     inn_c       0      1.3
-Xcomp_c  vdd 0 vbn inp_c inn_c outa_c outb_c out_c  comparator
+Xcomp_c  vdd 0 vbn 0 inp_c inn_c outa_c outb_c out_c  comparator
 Xtrim_c  vdd 0 vbn outa_c outb_c ot0 ot1 ot2 ot3 ot4 offset_trim
 
 * ----------------------------------------------------------------------------
@@ -65,6 +65,10 @@ Ibias_r  col_r       0      2u
 * Released clamp half, for its capacitance and attenuation
 * ----------------------------------------------------------------------------
 * 100 GOhm holds the floating input at vref for the operating point only.
+* These comparators are parked: at their trip point the preamplifier's gain
+* would carry the probe through the neutralisers back onto the input. Parked,
+* the pair sits in triode with its full channel capacitance on the inputs,
+* which reads the attenuation slightly low and the clamp noise high.
 * Each half has its own quiet references, so the probe current reaches no
 * other circuit.
 Vvref_a  vref_a      0      1.3
@@ -73,7 +77,7 @@ Vcol_a   col_a       0      {vdark} ac 1
 Xclamp_a vdd 0 0 vref_a col_a ramp_a inp_a inn_a  clamp
 Rhold_p  inp_a       vref_a 100G
 Rhold_n  inn_a       vref_a 100G
-Xcomp_a  vdd 0 vbn inp_a inn_a outa_a outb_a out_a  comparator
+Xcomp_a  vdd 0 vbn high inp_a inn_a outa_a outb_a out_a  comparator
 Xtrim_a  vdd 0 vbn outa_a outb_a ot0 ot1 ot2 ot3 ot4 offset_trim
 
 Vvref_b  vref_b      0      1.3
@@ -83,7 +87,7 @@ Iprobe   0           probe  0 ac 0
 Xclamp_b vdd 0 0 vref_b col_b ramp_b probe inn_b  clamp
 Rhold_b  probe       vref_b 100G
 Rhold_bn inn_b       vref_b 100G
-Xcomp_b  vdd 0 vbn probe inn_b outa_b outb_b out_b  comparator
+Xcomp_b  vdd 0 vbn high probe inn_b outa_b outb_b out_b  comparator
 Xtrim_b  vdd 0 vbn outa_b outb_b ot0 ot1 ot2 ot3 ot4 offset_trim
 
 * ----------------------------------------------------------------------------

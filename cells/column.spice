@@ -2,7 +2,7 @@
 * column.spice        readout column top, leaf cells side by side
 * ============================================================================
 
-.subckt column vdd vss vrd vref iref ramp clk rst sel clamp pd
+.subckt column vdd vss vrd vref iref ramp clk rst sel clamp park pd
 + bt0 bt1 bt2 bt3 ot0 ot1 ot2 ot3 ot4 cmp_s1
 
 * pixel and column
@@ -14,7 +14,7 @@ xbias    vdd vss iref col vbn bt0 bt1 bt2 bt3         column_bias
 xclamp   vdd vss clamp vref col ramp inp inn          clamp
 
 * comparator and its trim
-xcomp    vdd vss vbn inp inn outa outb cmp            comparator
+xcomp    vdd vss vbn park inp inn outa outb cmp       comparator
 xtrim    vdd vss vbn outa outb ot0 ot1 ot2 ot3 ot4    offset_trim
 
 * first synchroniser stage

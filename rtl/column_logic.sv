@@ -14,6 +14,8 @@ module column_logic (
   output logic       sel,
   output logic       rst,
   output logic       clamp,
+  output logic       park,
+  output logic       probe,
   output logic       convert,
   output logic       strobe,
   output logic [9:0] code,
@@ -28,6 +30,9 @@ module column_logic (
   localparam logic [7:0] RESET_US   = 8'd1;
   localparam logic [7:0] SETTLE_US  = 8'd2;
   localparam logic [9:0] FULL_SCALE = 10'd1023;
+  localparam logic [3:0] PROBE_TICK = 4'd2;
+  localparam logic [3:0] JUDGE_TICK = 4'd4;
+  localparam logic [3:0] PROBE_END  = 4'd5;
 
   // --------------------------------------------------------------------------
   // Second synchroniser stage
@@ -59,12 +64,14 @@ module column_logic (
   logic capture;
   logic armed;
   logic captured;
+  logic probing;
+  logic in_range;
 
   assign counting       = sel && !convert;
   assign begin_line     = start && !sel;
   assign conversion_end = convert && count == FULL_SCALE;
   assign arm            = convert && !armed && !cmp_sync;
-  assign capture        = convert && armed && !captured && cmp_sync;
+  assign capture        = convert && armed && !captured && cmp_sync && in_range;
 
   clock_gate sequence_gate (
     .clk       (clk),
@@ -80,10 +87,12 @@ module column_logic (
   logic [7:0] next_us;
   logic [7:0] phase_us;
   logic       timed_end;
+  logic       probe_end;
 
   assign phase_us  = rst ? RESET_US : clamp ? SETTLE_US : exposure;
   assign next_us   = elapsed_us + 8'd1;
-  assign timed_end = tick == LAST_TICK && next_us == phase_us;
+  assign timed_end = !probing && tick == LAST_TICK && next_us == phase_us;
+  assign probe_end = probing && tick == PROBE_END;
 
   // The timer is cleared at every phase end, so it holds zero outside the
   // timed phases while the sequence clock runs for the other state.
@@ -92,7 +101,7 @@ module column_logic (
       tick       <= '0;
       elapsed_us <= '0;
     end else if (counting) begin
-      if (timed_end) begin
+      if (timed_end || probe_end) begin
         tick       <= '0;
         elapsed_us <= '0;
       end else if (tick == LAST_TICK) begin
@@ -107,17 +116,19 @@ module column_logic (
   // Line sequence and capture flags
   // --------------------------------------------------------------------------
   logic phase_end;
+  logic park_end;
 
-  assign phase_end = convert ? conversion_end : sel && timed_end;
+  assign phase_end = convert ? conversion_end : probing ? probe_end : sel && timed_end;
+  assign park_end  = strobe && tick == LAST_TICK && elapsed_us == '0;
 
   // The phase outputs are the state, so every one comes straight from a flip-flop.
   always_ff @(posedge sequence_clk or negedge rst_n)
     if (!rst_n) begin
-      {sel, rst, clamp, strobe, convert} <= '0;
-      {valid, over, armed, captured}     <= '0;
+      {sel, rst, clamp, park, strobe, probing, probe, convert} <= '0;
+      {valid, over, armed, captured, in_range}                <= '0;
     end else if (begin_line) begin
-      {sel, rst, clamp, strobe, convert} <= 5'b11100;
-      {valid, over, armed, captured}     <= '0;
+      {sel, rst, clamp, park, strobe, probing, probe, convert} <= 8'b11110000;
+      {valid, over, armed, captured, in_range}                <= '0;
     end else begin
       if (phase_end) begin
         if (rst) begin
@@ -125,17 +136,33 @@ module column_logic (
         end else if (clamp) begin
           clamp   <= 1'b0;
           strobe  <= exposure != '0;
-          convert <= exposure == '0;
+          probing <= exposure == '0;
         end else if (strobe) begin
           strobe  <= 1'b0;
+          probing <= 1'b1;
+        end else if (probing) begin
+          probing <= 1'b0;
           convert <= 1'b1;
         end else begin
           convert <= 1'b0;
           sel     <= 1'b0;
           valid   <= 1'b1;
-          over    <= !captured && !capture;
+          over    <= !in_range || (!captured && !capture);
         end
       end
+
+      // park is released 1 us into the exposure, or as the probe phase
+      // starts when the exposure is shorter
+      if (park_end || probing)
+        park <= 1'b0;
+
+      // The ramp stands at full scale for the clock after PROBE_TICK. The
+      // comparator's answer needs the two synchroniser stages, so it is read
+      // two clocks later.
+      probe <= probing && tick == PROBE_TICK;
+      if (probing && tick == JUDGE_TICK)
+        in_range <= cmp_sync;
+
       if (arm)
         armed <= 1'b1;
       if (capture)
@@ -146,7 +173,8 @@ module column_logic (
   // Capture register
   // --------------------------------------------------------------------------
   // The register loads count alone, since count is exactly full scale on the
-  // conversion-end edge. No data path then runs from the sequence clock into
+  // conversion-end edge. A line that failed the probe is never captured, so
+  // it reads full scale. No data path then runs from the sequence clock into
   // this clock, and count only has to hold across the rising edge.
   logic code_clk;
 

@@ -101,12 +101,12 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 def test_line_sequence_and_capture(tmp_path):
     result = icarus("tests/logic/column_logic_tb.sv", tmp_path)
     assert result.returncode == 0, result.stdout
-    assert "lines 9 failures 0" in result.stdout.splitlines()
+    assert "lines 11 failures 0" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize("bench, last_line", [
     ("tests/logic/column_logic_reset_tb.sv", "unknown_outputs 0"),
-    ("tests/logic/column_logic_tb.sv", "lines 9 failures 0"),
+    ("tests/logic/column_logic_tb.sv", "lines 11 failures 0"),
 ])
 def test_synthesised_netlist(bench, last_line, built, tmp_path):
     result = icarus_cells(bench, tmp_path)
@@ -123,8 +123,9 @@ def test_cosim_lines(built):
     values = measurements(result.stdout)
 
     starts = {1: 3, 2: 1100, 3: 2200}
-    offsets = {"rst_fall": 10, "clamp_fall": 30, "strobe_rise": 30, "convert_rise": 40,
-               "convert_fall": 1064, "sel_fall": 1064, "valid_rise": 1064}
+    offsets = {"rst_fall": 10, "clamp_fall": 30, "strobe_rise": 30, "strobe_fall": 40,
+               "park_fall": 40, "probe_rise": 43, "probe_fall": 44, "convert_rise": 46,
+               "convert_fall": 1070, "sel_fall": 1070, "valid_rise": 1070}
     for line, start in starts.items():
         assert edge_index(values[f"sel_rise_{line}"]) == start
         for name, offset in offsets.items():
@@ -156,7 +157,8 @@ def test_netlist_ports(built):
     ports = header[1].split()[2:]
     expected = (["clk", "rst_n", "start"] + [f"exposure_{i}" for i in range(8)] + ["cmp_s1"]
                 + [f"count_{i}" for i in range(10)]
-                + ["sel", "rst", "clamp", "convert", "strobe"] + [f"code_{i}" for i in range(10)]
+                + ["sel", "rst", "clamp", "park", "probe", "convert", "strobe"]
+                + [f"code_{i}" for i in range(10)]
                 + ["valid", "over", "vdd", "vss"])
     assert ports == expected
 
@@ -183,9 +185,9 @@ def test_cells_simulate(cells_run):
     output, _ = cells_run.communicate(timeout=600)
     assert cells_run.returncode == 0, output[-2000:]
     values = measurements(output)
-    for name in ("sel_rise", "rst_rise", "clamp_rise"):
+    for name in ("sel_rise", "rst_rise", "clamp_rise", "park_rise"):
         assert edge_index(values[name], largest_delay=5e-9) == 3, name
-    for name in ("convert_level", "strobe_level", "valid_level", "over_level",
+    for name in ("probe_level", "convert_level", "strobe_level", "valid_level", "over_level",
                  "code_0_level", "code_9_level"):
         assert abs(values[name]) < 0.1, name
     assert abs(values["idle_current"]) < 5e-6

@@ -76,6 +76,46 @@ def test_missing_offset_stops_without_a_code(bad):
 
 
 # -----------------------------------------------------------------------------
+# Step, span and curve
+# -----------------------------------------------------------------------------
+def test_step_at_zero_from_a_known_curve():
+    assert trim.step_at_zero(linear_offset(-3.0, 0.9)) == pytest.approx(0.9)
+    assert trim.step_at_zero(linear_offset(-3.0, -0.9)) == pytest.approx(-0.9)
+
+
+def test_step_at_zero_averages_both_sides():
+    offsets = {15: -1.0, 16: 0.0, 17: 0.6}
+    assert trim.step_at_zero(offsets.get) == pytest.approx(0.8)
+
+
+def test_span_is_the_smaller_shift():
+    low_short = {0: -10.0, 16: 0.0, 31: 14.0}
+    high_short = {0: -14.0, 16: 0.0, 31: 10.0}
+    assert trim.span(low_short.get) == pytest.approx(10.0)
+    assert trim.span(high_short.get) == pytest.approx(10.0)
+    assert trim.span(linear_offset(1.0, 0.85)) == pytest.approx(15 * 0.85)
+
+
+def test_span_of_a_reversed_trim_is_negative():
+    assert trim.span(linear_offset(0.0, -0.9)) < 0
+
+
+def test_curve_is_written_code_by_code(tmp_path):
+    offsets = trim.curve(linear_offset(-2.0, 0.5), tmp_path / "curve.csv")
+    lines = (tmp_path / "curve.csv").read_text().splitlines()
+    assert lines[0] == "code,offset_mv"
+    assert len(lines) == trim.OFFSET_CODES + 1
+    assert lines[1] == "0,-10.0000" and lines[-1] == "31,5.5000"
+    assert offsets[16] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "garbage"])
+def test_missing_offset_stops_the_span(bad):
+    with pytest.raises(trim.TrimError, match="trim code 31"):
+        trim.span(lambda code: bad if code == 31 else 1.0)
+
+
+# -----------------------------------------------------------------------------
 # Bias code
 # -----------------------------------------------------------------------------
 def test_bias_code_from_a_known_current_error():

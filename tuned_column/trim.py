@@ -2,6 +2,7 @@
 # trim.py             production trim of column bias and offset
 # =============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -164,7 +165,7 @@ def write_deck(folder, header, netlist, bias, offset):
     return deck
 
 
-MEASURES = ["column_a", "ramp_clamped", "out_start", "ramp_trip"]
+MEASURES = ["column_a", "column_v", "ramp_clamped", "out_start", "ramp_trip"]
 
 
 class Sample:
@@ -193,7 +194,7 @@ class Sample:
     def read(self, text, name):
         # a trip that was never found leaves ramp_trip unprinted
         if re.search(r"ramp_trip .*failed", text):
-            values = parse_figures(text, MEASURES[:3])
+            values = parse_figures(text, MEASURES[:4])
             if values["out_start"] > self.vdd / 2:
                 raise TrimError(f"{name}: comparator high before the ramp, offset above the test window")
             raise TrimError(f"{name}: comparator never tripped, offset below the test window")
@@ -233,7 +234,32 @@ def environment(name):
     return value
 
 
-def main():
+def step_at_zero(measure_offset):
+    """Mean offset step either side of code 16, where the largest bit turns."""
+    below = checked(measure_offset(OFFSET_ZERO - 1), f"offset at trim code {OFFSET_ZERO - 1}")
+    above = checked(measure_offset(OFFSET_ZERO + 1), f"offset at trim code {OFFSET_ZERO + 1}")
+    return (above - below) / 2
+
+
+def span(measure_offset):
+    """Smaller of the offset shifts from code 16 to either end code."""
+    zero = checked(measure_offset(OFFSET_ZERO), f"offset at trim code {OFFSET_ZERO}")
+    low = checked(measure_offset(0), "offset at trim code 0")
+    high = checked(measure_offset(OFFSET_CODES - 1), f"offset at trim code {OFFSET_CODES - 1}")
+    return min(zero - low, high - zero)
+
+
+def curve(measure_offset, path):
+    offsets = [checked(measure_offset(code), f"offset at trim code {code}") for code in range(OFFSET_CODES)]
+    lines = ["code,offset_mv"] + [f"{code},{value:.4f}" for code, value in enumerate(offsets)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return offsets
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m tuned_column.trim")
+    parser.add_argument("--span", action="store_true", help="measure the trim span only")
+    arguments = parser.parse_args(list(argv))
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
@@ -246,8 +272,21 @@ def main():
         sample = Sample(folder, str(Path(header).resolve()), str(Path(netlist).resolve()), vdd)
 
         bias = choose_bias(lambda code: sample.run(code, OFFSET_ZERO)["column_a"])
+        measure = lambda code: sample.offset_mv(bias.code, code)  # noqa: E731
 
-        offset = choose_offset(lambda code: sample.offset_mv(bias.code, code))
+        if arguments.span:
+            span_mv = span(measure)
+            print(f"bias_code = {bias.code}")
+            print(f"span_mv = {span_mv:.4f}")
+            print(f"runs = {len(sample.runs)}")
+            return 0
+
+        offset = choose_offset(measure)
+        step_mv = step_at_zero(measure)
+
+        # The whole curve is taken only on request, for the datasheet record.
+        if os.environ.get("TUNED_COLUMN_CURVE"):
+            curve(measure, folder / "curve.csv")
     except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
@@ -258,6 +297,7 @@ def main():
     print(f"bias_error_pct = {abs(bias.error_pct):.4f}")
     print(f"offset_code = {offset.code}")
     print(f"offset_step_mv = {offset.step_mv:.4f}")
+    print(f"step_at_zero_mv = {step_mv:.4f}")
     print(f"offset_untrimmed_mv = {offset.untrimmed_mv:.4f}")
     print(f"offset_trimmed_mv = {abs(offset.residual_mv):.4f}")
     print(f"runs = {len(sample.runs)}")
@@ -265,4 +305,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

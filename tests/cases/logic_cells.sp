@@ -26,12 +26,14 @@ rstart start_source start 1k
 
 xlogic clk rst_n start low low low low low low low low low
 +      low low low low low low low low low low
-+      sel rst clamp convert strobe code_0 code_1 code_2 code_3 code_4 code_5 code_6
++      sel rst clamp park probe convert strobe code_0 code_1 code_2 code_3 code_4 code_5 code_6
 +      code_7 code_8 code_9 valid over vdd 0 column_logic_cells
 
 csel     sel     0 20f
 crst     rst     0 20f
 cclamp   clamp   0 20f
+cpark    park    0 20f
+cprobe   probe   0 20f
 cconvert convert 0 20f
 cstrobe  strobe  0 20f
 cvalid   valid   0 20f
@@ -39,11 +41,13 @@ cover    over    0 20f
 
 .control
 set num_threads=1
-save sel rst clamp convert strobe valid over code_0 code_9 vdd#branch
+save sel rst clamp park probe convert strobe valid over code_0 code_9 vdd#branch
 tran 1n 0.7u
 meas tran sel_rise      when v(sel)=0.9     rise=1
 meas tran rst_rise      when v(rst)=0.9     rise=1
 meas tran clamp_rise    when v(clamp)=0.9   rise=1
+meas tran park_rise     when v(park)=0.9    rise=1
+meas tran probe_level   find v(probe)       at=0.65u
 meas tran convert_level find v(convert)     at=0.65u
 meas tran strobe_level  find v(strobe)      at=0.65u
 meas tran valid_level   find v(valid)       at=0.65u

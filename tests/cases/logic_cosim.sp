@@ -19,12 +19,12 @@ alogic_in  [clk rst_n start exposure_7 exposure_6 exposure_5 exposure_4
 +           d_exposure_3 d_exposure_2 d_exposure_1 d_exposure_0 d_cmp_s1] to_logic
 alogic     [d_clk d_rst_n d_start d_exposure_7 d_exposure_6 d_exposure_5 d_exposure_4
 +           d_exposure_3 d_exposure_2 d_exposure_1 d_exposure_0 d_cmp_s1]
-+          [d_sel d_rst d_clamp d_convert d_strobe d_valid d_over
++          [d_sel d_rst d_clamp d_park d_probe d_convert d_strobe d_valid d_over
 +           d_code_9 d_code_8 d_code_7 d_code_6 d_code_5 d_code_4 d_code_3 d_code_2 d_code_1 d_code_0]
 +          logic_cosim
-alogic_out [d_sel d_rst d_clamp d_convert d_strobe d_valid d_over
+alogic_out [d_sel d_rst d_clamp d_park d_probe d_convert d_strobe d_valid d_over
 +           d_code_9 d_code_8 d_code_7 d_code_6 d_code_5 d_code_4 d_code_3 d_code_2 d_code_1 d_code_0]
-+          [sel rst clamp convert strobe valid over
++          [sel rst clamp park probe convert strobe valid over
 +           code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0] to_analog
 
 * ----------------------------------------------------------------------------
@@ -43,11 +43,13 @@ vstart start_source 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0
 vexp0  exp_high     0 {vdd}
 vexp   exp_low      0 0
 
-* cmp_s1 rises inside count 500 of the first line, never in the second, and in the
-* third falls inside count 100 and rises inside count 300.
-vcmp   cmp_source   0 pwl(0 0 54400.5n 0 54401.5n {vdd} 108000n {vdd} 108001n 0
-+                         218000n 0 218001n {vdd} 234100.5n {vdd} 234101.5n 0
-+                         254100.5n 0 254101.5n {vdd} 328000n {vdd} 328001n 0)
+* cmp_s1 answers the first line's probe, then rises inside count 500. The second
+* line fails its probe and never rises. The third starts high, so it passes its
+* probe, then falls inside count 100 and rises inside count 300.
+vcmp   cmp_source   0 pwl(0 0 4751n 0 4752n {vdd} 4851n {vdd} 4852n 0
++                         55000.5n 0 55001.5n {vdd} 108000n {vdd} 108001n 0
++                         218000n 0 218001n {vdd} 234700.5n {vdd} 234701.5n 0
++                         254700.5n 0 254701.5n {vdd} 328000n {vdd} 328001n 0)
 
 xclk   clk_source   clk        drive
 xrst_n rst_n_source rst_n      drive
@@ -68,6 +70,8 @@ xexp7  exp_low      exposure_7 drive
 csel     sel     0 20f
 crst     rst     0 20f
 cclamp   clamp   0 20f
+cpark    park    0 20f
+cprobe   probe   0 20f
 cconvert convert 0 20f
 cstrobe  strobe  0 20f
 cvalid   valid   0 20f
@@ -75,7 +79,7 @@ cover    over    0 20f
 
 .control
 set num_threads=1
-save sel rst clamp convert strobe valid over code_9 code_8 code_7 code_6 code_5
+save sel rst clamp park probe convert strobe valid over code_9 code_8 code_7 code_6 code_5
 +    code_4 code_3 code_2 code_1 code_0
 tran 5n 330u 0 20n
 let code = (v(code_9) gt 0.9)*512 + (v(code_8) gt 0.9)*256 + (v(code_7) gt 0.9)*128
@@ -89,6 +93,10 @@ foreach line 1 2 3
   meas tran rst_fall_$line     when v(rst)=0.9     fall=$line
   meas tran clamp_fall_$line   when v(clamp)=0.9   fall=$line
   meas tran strobe_rise_$line  when v(strobe)=0.9  rise=$line
+  meas tran strobe_fall_$line  when v(strobe)=0.9  fall=$line
+  meas tran park_fall_$line    when v(park)=0.9    fall=$line
+  meas tran probe_rise_$line   when v(probe)=0.9   rise=$line
+  meas tran probe_fall_$line   when v(probe)=0.9   fall=$line
   meas tran convert_rise_$line when v(convert)=0.9 rise=$line
   meas tran convert_fall_$line when v(convert)=0.9 fall=$line
   meas tran sel_fall_$line     when v(sel)=0.9     fall=$line

@@ -15,6 +15,8 @@ module column_logic_reset_tb;
   logic       sel;
   logic       rst;
   logic       clamp;
+  logic       park;
+  logic       probe;
   logic       convert;
   logic       strobe;
   logic [9:0] code;
@@ -36,10 +38,10 @@ module column_logic_reset_tb;
   // Check every output on each falling edge from reset on
   // --------------------------------------------------------------------------
   always @(negedge clk)
-    if ($isunknown({sel, rst, clamp, convert, strobe, code, valid, over})) begin
+    if ($isunknown({sel, rst, clamp, park, probe, convert, strobe, code, valid, over})) begin
       unknown_outputs++;
-      $display("unknown output at %0t ns: sel %b rst %b clamp %b convert %b strobe %b code %b valid %b over %b",
-               $time, sel, rst, clamp, convert, strobe, code, valid, over);
+      $display("unknown output at %0t ns: sel %b rst %b clamp %b park %b probe %b convert %b strobe %b code %b valid %b over %b",
+               $time, sel, rst, clamp, park, probe, convert, strobe, code, valid, over);
     end
 
   // The first synchroniser stage may leave cmp_s1 unknown until the comparator

@@ -18,6 +18,8 @@ module column_logic_tb;
   logic       sel;
   logic       rst;
   logic       clamp;
+  logic       park;
+  logic       probe;
   logic       convert;
   logic       strobe;
   logic [9:0] code;
@@ -42,19 +44,25 @@ module column_logic_tb;
   // cmp_s1 is decided on the falling edge that shows count rise_count (high)
   // or fall_count (low), and changes 1 ns after the next rising edge, as the
   // first synchroniser stage would drive it. A line that starts high has
-  // cmp_s1 high before conversion. Outputs are checked 5 ns after each rising
-  // edge so that the same bench runs on the unit-delay kit-cell netlist.
+  // cmp_s1 high before conversion. While probe is high the comparator answers
+  // in_range. Outputs are checked 5 ns after each rising edge so that the
+  // same bench runs on the unit-delay kit-cell netlist.
   task automatic read_line(input int length_us, input int start_clocks, input bit starts_high,
-                           input int fall_count, input int rise_count, input int expected_code,
-                           input bit expected_over, input int bounce_count = NONE);
+                           input bit in_range, input int fall_count, input int rise_count,
+                           input int expected_code, input bit expected_over,
+                           input int bounce_count = NONE);
+    int probe_at;
+    int park_end;
     int convert_at;
     int end_at;
-    logic [4:0] expected;
+    logic [6:0] expected;
     logic cmp_next;
 
     lines++;
     exposure   = length_us[7:0];
-    convert_at = 30 + 10 * length_us;
+    probe_at   = 30 + 10 * length_us + 3;
+    park_end   = length_us == 0 ? 31 : 40;
+    convert_at = probe_at + 3;
     end_at     = convert_at + 1024;
 
     @(negedge clk);
@@ -66,13 +74,14 @@ module column_logic_tb;
       @(posedge clk);
       #1 cmp_s1 = cmp_next;
       #(OUTPUT - 1);
-      expected = {edge_index < end_at, edge_index < 10, edge_index < 30,
-                  edge_index >= 30 && edge_index < convert_at,
+      expected = {edge_index < end_at, edge_index < 10, edge_index < 30, edge_index < park_end,
+                  edge_index >= 30 && edge_index < probe_at - 3,
+                  edge_index == probe_at,
                   edge_index >= convert_at && edge_index < end_at};
-      if ({sel, rst, clamp, strobe, convert} !== expected) begin
+      if ({sel, rst, clamp, park, strobe, probe, convert} !== expected) begin
         failures++;
-        $display("line %0d edge %0d: sel rst clamp strobe convert %b, expected %b",
-                 lines, edge_index, {sel, rst, clamp, strobe, convert}, expected);
+        $display("line %0d edge %0d: sel rst clamp park strobe probe convert %b, expected %b",
+                 lines, edge_index, {sel, rst, clamp, park, strobe, probe, convert}, expected);
       end
       if (valid !== (edge_index >= end_at)) begin
         failures++;
@@ -82,6 +91,10 @@ module column_logic_tb;
       @(negedge clk);
       if (edge_index + 1 >= start_clocks)
         start = 1'b0;
+      if (probe)
+        cmp_next = in_range;
+      else if (edge_index == probe_at + 1)
+        cmp_next = starts_high;
       if (convert && count == fall_count)
         cmp_next = 1'b0;
       if (convert && count == rise_count)
@@ -112,16 +125,18 @@ module column_logic_tb;
     #10  rst_n = 1'b0;
     #200 rst_n = 1'b1;
 
-    //        us  start high fall  rise  code  over  bounce
-    read_line(3,  1,    0,   NONE, 500,  501,  0);
-    read_line(1,  1,    0,   NONE, NONE, 1023, 1);
-    read_line(2,  1,    1,   100,  300,  301,  0);
-    read_line(0,  1,    0,   NONE, 0,    1,    0);
-    read_line(1,  1,    1,   NONE, NONE, 1023, 1);
-    read_line(1,  7,    0,   NONE, 1022, 1023, 0);
-    read_line(1,  1,    0,   NONE, 1023, 1023, 1);
-    read_line(2,  1,    0,   NONE, 40,   41,   0,   45);
-    read_line(12, 1,    0,   NONE, 7,    8,    0);
+    //        us  start high range fall  rise  code  over  bounce
+    read_line(3,  1,    0,   1,    NONE, 500,  501,  0);
+    read_line(1,  1,    0,   0,    NONE, NONE, 1023, 1);
+    read_line(2,  1,    1,   1,    100,  300,  301,  0);
+    read_line(0,  1,    0,   1,    NONE, 0,    1,    0);
+    read_line(1,  1,    1,   0,    NONE, NONE, 1023, 1);
+    read_line(1,  7,    0,   1,    NONE, 1022, 1023, 0);
+    read_line(1,  1,    0,   1,    NONE, 1023, 1023, 1);
+    read_line(2,  1,    0,   1,    NONE, 40,   41,   0,   45);
+    read_line(12, 1,    0,   1,    NONE, 7,    8,    0);
+    read_line(1,  1,    0,   0,    NONE, 600,  1023, 1);
+    read_line(1,  1,    1,   0,    200,  600,  1023, 1);
 
     $display("lines %0d failures %0d", lines, failures);
     if (failures != 0)
