@@ -10,7 +10,8 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic layout convert check test signoff pending clean
+.PHONY: all netlists logic layout convert check test signoff pending clean \
+        trim-curve power-whole
 
 all: netlists logic convert
 
@@ -47,6 +48,24 @@ build/layout/%.gds: layout/%.tcl
 # ----------------------------------------------------------------------------
 convert: netlists logic
 	signoff sim signoff/column.toml convert --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Records outside the check
+# ----------------------------------------------------------------------------
+TRIM_CORNERS := tt ss_cold ff_hot
+
+# offset against every trim code, nominal devices, at each corner
+trim-curve: netlists logic layout
+	@for corner in $(TRIM_CORNERS); do \
+	  TUNED_COLUMN_CURVE=1 signoff sim signoff/column.toml trim --corner $$corner \
+	    --samples 0 --out build/trim_curve/$$corner > build/trim_curve_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/trim_curve.py build/trim_curve doc/records/trim_curve.csv doc/plots/trim_curve.png
+
+# kit-cell logic over a whole conversion, about two hours on one core (9
+# minutes of it cover the 8.1 us window of the check's power bench)
+power-whole: netlists logic layout
+	TUNED_COLUMN_WHOLE_CONVERSION=1 signoff sim signoff/column.toml power --corner tt --out build/power_whole
 
 # ----------------------------------------------------------------------------
 # Checks

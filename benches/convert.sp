@@ -140,6 +140,11 @@ Cpd      pd 0 5f
 Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp park pd
 +        bt0 bt1 bt2 bt3 ot0 ot1 ot2 ot3 ot4 cmp_s1 column
 
+* The logic holds the clamp open in reset, so at the operating point the
+* comparator inputs float on their capacitors and settle only through gmin.
+* They start at vref, where the first line's clamp puts them anyway.
+.ic v(xcolumn.inp)=1.3 v(xcolumn.inn)=1.3
+
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------

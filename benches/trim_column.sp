@@ -96,6 +96,8 @@ meas tran ramp_clamped find v(ramp) at=3u
 meas tran out_start find v(out) at=5.15u
 meas tran ramp_trip find v(ramp) when v(out)=half rise=1 from=5.2u
 print column_a column_v ramp_clamped out_start ramp_trip
-print @m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xcomp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xbias.xmr.msky130_fd_pr__nfet_01v8[delvto] @m.xtrim.xmu4.msky130_fd_pr__nfet_01v8[delvto]
+* The mismatch draw is fingerprinted on blocks that are never drawn, whose
+* device names survive extraction.
+print @m.xbias.xmr.msky130_fd_pr__nfet_01v8[delvto] @m.xbias.xms.msky130_fd_pr__nfet_01v8[delvto] @m.xclamp.xmnp.msky130_fd_pr__nfet_01v8[delvto] @m.xclamp.xmnn.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end
