@@ -197,3 +197,86 @@ listed in the following table.
        exposure, and darkness outside the strobe is a condition of use in
        the datasheet. The benches drive the photocurrent from ``strobe``.
      - convert: ``hold_drift_lsb`` and the mid-scale code error
+
+6. Review of the first cut
+==========================
+
+The first cut was measured on a clean clone and in single benches at one
+corner. Its findings, the repair taken at each cause and the run that covers
+it are listed in the following table. Figures are from the schematic, with
+the pixel and the trim array extracted, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - 6.1
+     - The kick of outb through the pair's gate-drain capacitance bent the
+       offset against trim code from 0.83 to 1.83 mV a code and read the
+       offset sigma as 6.6 mV.
+     - Port ``park`` holds outb at the tail until 1 us into the exposure.
+       A mirror-image neutraliser on each drain balances the common kick of
+       the release (failure notes, section 1).
+     - trim: ``offset_sigma_limit`` (at most 4 mV, 30 samples, every corner)
+       and ``trim_step`` (0.80 to 1.0 mV at code 16). In the check's run the
+       offset sigma read 3.15 to 3.25 mV over the corners and the step 0.815
+       to 0.904 mV. One sample at ss_cold was trimmed to 9.09 mV and stays
+       in the pending list. The
+       offset against every code is recorded by ``make trim-curve``, which
+       has not been run on this revision.
+   * - 6.2
+     - A trimmed comparator rested at mid-rail under the clamp, and its
+       output inverter drew 25.8 uA.
+     - The park gives the comparator a defined low state while the clamp is
+       closed.
+     - convert: ``clamp_current`` (at most 12 uA). Measured 11.07 uA at tt,
+       10.87 uA at ss_cold and 11.40 uA at ff_hot.
+   * - 6.3
+     - The column moved 0.28 mV in the last microsecond of the settle on a
+       dark line, while the sink's gate recovered from a column that had
+       collapsed between lines.
+     - Not repaired at that cause yet. The column still falls while ``sel``
+       is low between lines. With the comparator parked under the clamp the
+       row is met at every corner, but the sink gate's recovery was not
+       measured on this revision, so the case stays open here.
+     - convert: ``column_settled``. Measured 2.1 uV at tt, 1.9 uV at ss_cold
+       and 12.5 uV at ff_hot against 100 uV.
+   * - 6.4
+     - At 70 C the off reset device recharged an over-exposed photodiode
+       (code 911 with ``over`` clear at ff_hot), and a mid-scale one drifted
+       2.1 LSB.
+     - The logic raises ``probe`` for one clock 3 clocks after the strobe
+       falls, while the ramp stands at its full-scale end. A line whose
+       comparator does not answer the probe ends as 1023 with ``over`` set.
+     - convert: ``over_range_flag`` and ``over_range_code``, met at tt,
+       ss_cold and ff_hot. ``column_hold`` reads 2.15 LSB at ff_hot and stays
+       in the pending list with ``reset_leakage``.
+   * - 6.5
+     - The decision bench drove the comparator from ideal sources, the trim
+       bench held the column at 0.5 V, and the convert bench's operating
+       point had no defined start.
+     - The decision bench drives the comparator through the released
+       clamp, and the trim bench puts a dark pixel and its column line on
+       the column (0.708 V at tt). The convert bench starts the comparator
+       inputs at vref with ``.ic``.
+     - decision: ``delay_ns`` 142 ns at tt, 97 ns at ss_cold and 176 ns at
+       ff_hot in the check's run, with the extracted trim array on outa and
+       outb (69.0, 51.9 and 86.9 ns with its schematic). trim at every
+       corner.
+   * - 6.6
+     - The trim command stopped an ngspice run after 120 s.
+     - The time-out was removed. The bench's own minutes in the
+       configuration bound the run.
+     - tests/test_trim.py
+   * - 6.7
+     - The check took 31 minutes, 28 of them in the power bench.
+     - The power bench runs the column line with its logic in d_cosim and
+       the kit-cell logic alone over a window that holds the capture, as
+       charge per clock. ``make power-whole`` runs the kit-cell logic over
+       the whole conversion.
+     - power: ``power_uw`` 18.42 uW at tt (column 17.19 uW, logic 67.6 fC a
+       clock or 1.22 uW). tests/test_power.py

@@ -19,6 +19,30 @@ with its cause and the fix taken.
    * - Failure
      - Cause
      - Fix
+   * - With outb parked until after the pedestal, the offset at code 16
+       still moved with the corner (-9.2 mV at ss_cold, -24.1 mV at tt,
+       -34.5 mV at ff_hot, beyond the trim window).
+     - The park releases outb and outa in a common step, which the pair's
+       gate-drain capacitance couples onto both floating inputs. The part
+       that is not common grows with the pair's overdrive.
+     - A neutraliser of nfet_01v8_lvt W 2.4 L 2, gate on one input and
+       source and drain on the opposite drain, on each side. The offset at
+       code 16 fell to -0.98, -0.43 and +0.22 mV. Fixed capacitors of 5 to
+       15 fF tracked poorly across corners, because the MOS replica scales
+       with the pair's overdrive and a linear capacitor does not.
+   * - The trim step at code 16 fell outside 0.80 to 1.0 mV (0.945 mV at ss,
+       0.79 mV at tt, 0.73 mV at ff) with trim units of 0.42/15.
+     - A long unit saturates less firmly at the low outa and outb levels of
+       ff 70 C, so its current and the step fall there.
+     - Units of 0.42/7 give steps of 0.90 mV at tt, 0.91 to 0.92 mV at ss and
+       0.95 to 0.96 mV at ff, and a span of 13.4 to 14.2 mV for 15 steps.
+       The unit's own sigma rises to about 4 % against a budget of 2 %.
+   * - The trim bench stopped on extracted blocks with "no device draw
+       printed".
+     - The mismatch fingerprint read devices of the comparator and the trim
+       array by their schematic names, which extraction renumbers.
+     - The fingerprint reads devices of the column bias and the clamp,
+       which are never drawn.
    * - nfet_01v8 of W 6.72 um, nf 16, L 4 um stopped ngspice with
        "Pclm is not positive".
      - ngspice picks the model bin by the total width and evaluates each
@@ -159,6 +183,13 @@ in the following table.
        synchroniser stage samples on the falling edge, and the capture
        register loads the count alone. The power bench runs with trtol 1
        and guards the sequence before it prints a figure.
+   * - The power bench took 28 of the check's 31 minutes.
+     - The column and the kit-cell logic ran together at the 1 ns step that
+       the logic needs, through reset, exposure and 300 clocks.
+     - The column runs its line with the logic in d_cosim over the whole
+       conversion, and the kit-cell logic runs alone over 41 clocks that
+       hold the capture, as charge per clock. At tt the column line takes
+       1.6 minutes and the logic window 9 minutes, in parallel.
    * - The power bench could not run the whole 1024-clock conversion.
      - The kit-cell logic costs about 23 s of simulation per microsecond at
        the step it needs, over an hour for the conversion.

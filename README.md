@@ -20,7 +20,7 @@ current and references come from outside the column.
         column_bias ────┴──── iref, bt0..bt3 ───────────┘
 
  column_logic: clk rst_n start exposure[7:0] cmp_s1 count[9:0]
-               → sel rst clamp convert strobe code[9:0] valid over
+               → sel rst clamp park probe convert strobe code[9:0] valid over
 ```
 
 The pixel resets hard to the reference `vrd` (0.65 V) through an lvt device
@@ -33,48 +33,57 @@ cancel to first order.
 ## 1. Results
 
 The table below gives each row of the specification with its figure at each
-corner, from the `make check` run of `.ci/run` on a clean clone of this
-revision (2026-12-24, wall time 31 minutes). Every figure comes from the
-schematic, simulated with junction areas and estimated wire loads. No block
-is drawn yet, so no figure is from an extracted layout.
+corner, from the `make check` run of `.ci/run` on a clean clone of the
+revision before this one, which differs from it in the pending list, the
+trim-span bench's cell list and these documents (2026-12-24, wall time 22
+minutes). The pixel and the offset trim array are simulated as extracted
+layouts (capacitance only). The comparator and the other blocks are
+schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.652 V | 0.575 V | 0.598 V | linearity |
-| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.613 mV | 0.975 mV | 0.622 mV | trim |
-| Comparator offset sigma before trim, 30 samples | reported | 6.60 mV | 7.04 mV | 6.28 mV | trim |
-| Column bias error after trim, nominal | at most 5 % | 0.01 % | 0.95 % | 0.99 % | trim |
-| Column bias error after trim, worst of 30 samples | at most 5 % | 1.06 % | 0.92 % | 1.19 % | trim |
-| Decision delay at 5 mV overdrive | at most 300 ns | 27.2 ns | 26.5 ns | 31.8 ns | decision |
-| Readout noise, column-referred | at most 600 uV | 334 uV | 311 uV | 377 uV | noise |
-| Pixel reset noise, column-referred | reported | 622 uV | 582 uV | 664 uV | noise |
-| Power during conversion | at most 40 uW | 17.6 uW | | | power |
-| Code error of a mid-scale line | at most 6 LSB | 0.32 LSB | 1.11 LSB | 0.24 LSB | convert |
+| Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.639 V | 0.562 V | 0.587 V | linearity |
+| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.459 mV | 9.09 mV (unmet) | 0.510 mV | trim |
+| Comparator offset sigma before trim, 30 samples | reported, project row at most 4 mV | 3.15 mV | 3.25 mV | within 3.15 to 3.25 mV | trim |
+| Column bias error after trim, nominal | at most 5 % | 0.51 % | 0.56 % | 0.53 % | trim |
+| Column bias error after trim, worst of 30 samples | at most 5 % | 1.04 % | 1.28 % | 1.06 % | trim |
+| Decision delay at 5 mV overdrive | at most 300 ns | 142 ns | 97 ns | 176 ns | decision |
+| Readout noise, column-referred | at most 600 uV | 332 uV | 299 uV | 376 uV | noise |
+| Pixel reset noise, column-referred | reported | 620 uV | 582 uV | 662 uV | noise |
+| Power during conversion | at most 40 uW | 18.4 uW | | | power |
+| Code error of a mid-scale line | at most 6 LSB | 2.63 LSB | 4.29 LSB | 1.02 LSB | convert |
 | Model swing against the transistors | at most 2 % | not built | | | model |
 | Logic bench, reset test, flow slack and violations | no failure, no negative slack | not built | | | logic, flow |
 
 The offset is referred to the ramp, so it includes the clamp's attenuation
 at the comparator inputs. The noise is an estimate from .noise spectra and
 the sampled kT/C, because ngspice has no periodic noise analysis. The power
-is averaged over the first 300 clocks of the conversion, which include the
-capture, because the logic as kit cells costs over an hour for the whole
-conversion. Its parts at tt are 13.3 uW for the analog blocks and the
-synchroniser, 3.6 uW for the 2 uA reference, 0.75 uW for the logic and
-0.01 uW for its clock pins.
+is the column's supply over the whole conversion of one mid-scale line with
+the logic in d_cosim (17.19 uW, the 2 uA reference included), plus the
+logic as kit cells alone over 41 clocks that hold the capture (67.6 fC a
+clock, 1.22 uW at 10 MHz, and 0.01 uW for its clock pins). `make
+power-whole` runs the kit-cell logic over the whole conversion, about two
+hours on one core. It has not been run on this revision, so no whole-conversion
+figure stands beside the window's yet.
 
 The column's own rows, from the same run, are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dark code, offset trim at 14 and 18 | 10 to 60 | 26, 17 | 27, 13 | 27, 18 |
-| Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 911, clear (unmet) |
+| Dark code, offset trim at 14 and 18 | 10 to 60 | 27, 20 | 27, 20 | 26, 18 |
+| Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 1023, set |
 | Every line ends with `valid` | 5 of 5 | 5 | 5 | 5 |
-| Column movement in the last microsecond before the clamp opens | at most 100 uV | 249 uV (unmet) | 177 uV (unmet) | 309 uV (unmet) |
-| Mid-scale column drift over the conversion | at most 1 LSB | 0.11 LSB | 0.10 LSB | 2.17 LSB (unmet) |
-| Reset off current at the floor of the window | at most 0.3 pA | 0.118 pA | 0.006 pA | 2.81 pA (unmet) |
+| Column movement in the last microsecond before the clamp opens | at most 100 uV | 2.1 uV | 1.9 uV | 12.5 uV |
+| Mid-scale column drift over the conversion | at most 1 LSB | 0.09 LSB | 0.07 LSB | 2.15 LSB (unmet) |
+| Reset off current at the floor of the window | at most 0.3 pA | 0.200 pA | 0.011 pA | 4.23 pA (unmet) |
+| Offset trim step at code 16 | 0.80 to 1.0 mV | 0.815 mV | 0.878 mV | 0.904 mV |
+| Supply current while the clamp is closed | at most 12 uA | 11.07 uA | 10.87 uA | 11.40 uA |
 
-Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+The drawn pixel (9.92 um2) and offset trim array (703.7 um2) pass DRC in both
+decks, LVS and extraction in their own configurations, and the pixel's swing
+row passes there. The comparator is not drawn yet. Rows that are not met,
+and parts that are not built yet, are listed in `signoff/pending`, which CI
+prints.
 
 ## 2. Use
 
@@ -104,6 +113,7 @@ The column top (`cells/column.spice`) has the following ports.
 | ramp | input | shared ramp, 0.5 mV per count |
 | clk | input | 10 MHz converter clock |
 | rst, sel, clamp | input | from the column logic |
+| park | input | from the column logic, holds the comparator's outb low |
 | pd | inout | photodiode node (5 fF) |
 | bt0..bt3 | input | column bias trim, static |
 | ot0..ot4 | input | comparator offset trim, static, code 16 for zero |
@@ -118,19 +128,36 @@ The column logic (`rtl/column_logic.sv`) has the following ports.
 | exposure[7:0] | input | exposure in microseconds |
 | cmp_s1 | input | from the column |
 | count[9:0] | input | shared binary count |
-| sel, rst, clamp | output | to the column |
+| sel, rst, clamp, park | output | to the column |
+| probe | output | to the shared ramp generator, one clock of full-scale ramp |
 | convert | output | high during the 1024-clock conversion |
 | strobe | output | light strobe, high during exposure only |
 | code[9:0], valid, over | output | result of the line |
 
 ## 4. Operation
 
-A line is read as reset (1 us), settle (2 us), exposure (`exposure` us) and
-conversion (1024 clocks). The ramp steps up by a 10 mV pedestal as the clamp
-opens and falls 0.512 V during the conversion. The logic arms its capture
-only after the synchronised comparator has been seen low inside the
-conversion, and latches the count at its first rising edge. A line with no
-edge ends with code 1023 and `over` set.
+A line is read as reset (1 us), settle (2 us), exposure (`exposure` us), a
+probe of 6 clocks and conversion (1024 clocks). `park` is asserted with the
+clamp at the start of the line and released 1 us into the exposure (or at the
+probe for an exposure of 0), so that the comparator rests low under the clamp
+and its release kick is the same in every line. Three clocks after the strobe
+falls, `probe` is asserted for one clock, and the logic samples the
+synchronised comparator two clocks later. A line whose comparator does not
+answer the probe is over-range. The logic arms its capture only after the
+synchronised comparator has been seen low inside the conversion, and latches
+the count at its first rising edge. An over-range line, or one with no edge,
+ends with code 1023 and `over` set.
+
+The shared ramp generator must meet the following waveform, which the
+convert and power benches model.
+
+| Phase | Ramp level | Settling |
+|---|---|---|
+| clamp closed | rest level (0.9 V in the benches) | |
+| clamp opens | rest plus a 10 mV pedestal | within 30 ns |
+| `probe` high | pedestal minus 512 mV, the full-scale end | within 30 ns, back within 30 ns after `probe` falls |
+| `convert` high | falls 0.5 mV per clock from the pedestal | |
+| clamp closes | back to rest, integrator reset | before the clamp opens again |
 
 The pixel integrates for as long as it is selected, and nothing holds its
 signal during the conversion. The scene must therefore be dark outside
@@ -144,8 +171,9 @@ are the only light, so they are driven from `strobe`.
 | cells/ | leaf schematics (xschem), column line and top (SPICE) |
 | rtl/ | column logic (SystemVerilog), synthesis script |
 | benches/ | ngspice testbenches and the co-simulation wrapper |
-| tuned_column/ | span, noise and trim measurements (Python) |
-| tools/ | writer of the logic's SPICE netlist |
+| tuned_column/ | span, noise, trim, trim curve and power measurements (Python) |
+| layout/ | Magic scripts of the drawn blocks |
+| tools/ | writer of the logic's SPICE netlist, trim curve record and plot |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review record and failure notes |
