@@ -43,6 +43,19 @@ with its cause and the fix taken.
        array by their schematic names, which extraction renumbers.
      - The fingerprint reads devices of the column bias and the clamp,
        which are never drawn.
+   * - LVS of the drawn comparator refused its end dummies.
+     - A dummy is dropped only when its drain, source and gate share one
+       net, and the first dummies had drain and source on outa and gate on
+       vss.
+     - Every dummy of the pair and load rows has all three terminals on
+       outa. Removing them from the extracted netlist moved the decision
+       delay by less than 4 ns.
+   * - The trim-span bench of the offset trim array stopped with "unknown
+       subckt" on its first run.
+     - The trim deck loads the comparator with the kit flip-flop, which the
+       bench's cell list left out, so the netlist lacked it.
+     - The bench lists sky130_fd_sc_hd__dfxtp_1 beside offset_trim. The span
+       reads 13.63 mV at tt on the extracted array.
    * - nfet_01v8 of W 6.72 um, nf 16, L 4 um stopped ngspice with
        "Pclm is not positive".
      - ngspice picks the model bin by the total width and evaluates each

@@ -33,12 +33,11 @@ cancel to first order.
 ## 1. Results
 
 The table below gives each row of the specification with its figure at each
-corner, from the `make check` run of `.ci/run` on a clean clone of the
-revision before this one, which differs from it in the pending list, the
-trim-span bench's cell list and these documents (2026-12-24, wall time 22
-minutes). The pixel and the offset trim array are simulated as extracted
-layouts (capacitance only). The comparator and the other blocks are
-schematics.
+corner, from the `make check` run of `.ci/run` on a clean clone on
+2026-12-24 (wall time 22 minutes), made before the comparator was drawn. In
+the column's benches the pixel and the offset trim array are simulated as
+extracted layouts (capacitance only), and the comparator and the other
+blocks are schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -81,7 +80,11 @@ The column's own rows, from the same run, are given in the following table.
 
 The drawn pixel (9.92 um2) and offset trim array (703.7 um2) pass DRC in both
 decks, LVS and extraction in their own configurations, and the pixel's swing
-row passes there. The comparator is not drawn yet. Rows that are not met,
+row passes there. The drawn comparator (1752.6 um2) passes DRC, LVS and
+extraction in signoff/comparator.toml, where its decision delay on the
+extracted netlist reads 92.1 ns at tt, 67.9 ns at ss_cold and 116.4 ns at
+ff_hot. The column's own configuration does not simulate it as extracted
+yet. Rows that are not met,
 and parts that are not built yet, are listed in `signoff/pending`, which CI
 prints.
 
