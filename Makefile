@@ -10,8 +10,8 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic layout convert check test signoff pending clean \
-        trim-curve power-whole
+.PHONY: all netlists logic layout merged convert check test signoff pending clean \
+        trim-curve power-whole layout-plots crossings
 
 all: netlists logic convert
 
@@ -43,10 +43,26 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# kit colours, drawing layers only
+layout-plots: layout
+	@for gds in $(LAYOUTS); do \
+	  PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/layout_png.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; \
+	done
+
+# The comparator's 300 bias units are merged into two devices for simulation.
+MERGED := build/merged/comparator.spice
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice tuned_column/units.py
+	@mkdir -p $(@D)
+	signoff extract -D merged= --to build/extracted signoff/$*.toml $*
+	$(PYTHON) -m tuned_column.units build/extracted/$*.spice $@
+
 # ----------------------------------------------------------------------------
 # Main job: one line of each kind through the whole column
 # ----------------------------------------------------------------------------
-convert: netlists logic
+convert: netlists logic layout merged
 	signoff sim signoff/column.toml convert --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -54,18 +70,35 @@ convert: netlists logic
 # ----------------------------------------------------------------------------
 TRIM_CORNERS := tt ss_cold ff_hot
 
-# offset against every trim code, nominal devices, at each corner
-trim-curve: netlists logic layout
-	@for corner in $(TRIM_CORNERS); do \
-	  TUNED_COLUMN_CURVE=1 signoff sim signoff/column.toml trim --corner $$corner \
-	    --samples 0 --out build/trim_curve/$$corner > build/trim_curve_$$corner.log 2>&1 & \
-	done; wait
+TRIM_PARTS   := 0-15 16-31
+
+# offset against every trim code, nominal devices, at each corner, in two
+# parts a corner so that each run stays within the trim bench's minutes
+trim-curve: netlists logic layout merged
+	@rm -rf build/trim_curve
+	@for corner in $(TRIM_CORNERS); do for part in $(TRIM_PARTS); do \
+	  TUNED_COLUMN_CURVE=$$part signoff sim records/column.toml trim --corner $$corner \
+	    --samples 0 -j 1 --out build/trim_curve/$$corner/$$part > build/trim_curve_$${corner}_$$part.log 2>&1 & \
+	done; done; wait
 	$(PYTHON) tools/trim_curve.py build/trim_curve doc/records/trim_curve.csv doc/plots/trim_curve.png
+
+# shortest bench of each block at the crossings, one core per crossing
+CROSSINGS        := ss_cold_low,ff_hot_low,ff_hot_high
+CROSSING_BENCHES := linearity decision trim noise convert
+
+crossings: netlists logic layout merged
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	done; \
+	exit $$status
 
 # kit-cell logic over a whole conversion, about two hours on one core (9
 # minutes of it cover the 8.1 us window of the check's power bench)
-power-whole: netlists logic layout
-	TUNED_COLUMN_WHOLE_CONVERSION=1 signoff sim signoff/column.toml power --corner tt --out build/power_whole
+power-whole: netlists logic layout merged
+	TUNED_COLUMN_WHOLE_CONVERSION=1 signoff sim records/column.toml power --corner tt --out build/power_whole
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -74,9 +107,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-signoff: netlists logic layout
+# The crossings are a record run outside the check, so they are skipped.
+signoff: netlists logic layout merged
 	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml) continue;; */crossings.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \

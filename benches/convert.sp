@@ -154,7 +154,7 @@ set num_threads=1
 * The default gmin puts 1 pS on every node, which discharges the photodiode
 * at 0.6 pA. Its own junctions leak about 1 fA, and 10 fS leaves 6 fA.
 option gmin=1e-14
-save i(vdd) v(vdd) v(xcolumn.col) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
+save i(vdd) v(vdd) v(xcolumn.col) v(xcolumn.xbias.sink_gate) v(xcolumn.cmp) v(ramp) v(code) v(clamp_drive) v(convert) v(valid_out) v(over_out)
 tran 2n 621u
 
 meas tran supply find v(vdd) at=1u
@@ -165,6 +165,7 @@ let overs = vector(5)
 let steps = vector(5)
 let drifts = vector(5)
 let settles = vector(5)
+let sinks = vector(5)
 let decided = vector(2)
 let clamped = vector(5)
 
@@ -185,6 +186,8 @@ while line <= 5
   let clamped[index] = abs(iclamped)
   meas tran vopen find v(xcolumn.col) at=$&tbefore
   meas tran vearlier find v(xcolumn.col) at=$&tearlier
+  meas tran gopen find v(xcolumn.xbias.sink_gate) at=$&tbefore
+  meas tran gearlier find v(xcolumn.xbias.sink_gate) at=$&tearlier
   meas tran vstart find v(xcolumn.col) at=$&tafter
   meas tran vstop find v(xcolumn.col) at=$&tstop
   meas tran codeat find v(code) at=$&tread
@@ -196,6 +199,7 @@ while line <= 5
   let steps[index] = vopen - vstart
   let drifts[index] = vstart - vstop
   let settles[index] = vopen - vearlier
+  let sinks[index] = gopen - gearlier
   if line <= 2
     meas tran tdecide when v(xcolumn.cmp)=$&half rise=1 td=$&tstart
     meas tran vdecide find v(xcolumn.col) at=$&tdecide
@@ -222,16 +226,18 @@ let over_mid = overs[1]
 let over_flag = overs[2]
 let step_mid_mv = (decided[1] - decided[0]) * 1000
 let code_error_lsb = abs((codes[1] - codes[0]) - step_mid_mv / ramp_step_mv)
-* settling: movement of the column over the last microsecond before the clamp
-* opens; dark shift: movement from there to the start of conversion
+* settling: movement of the column and of the sink's gate over the last
+* microsecond before the clamp opens; dark shift: movement from there to the
+* start of conversion
 let settle_uv = vecmax(abs(settles)) * 1e6
+let sink_settle_uv = vecmax(abs(sinks)) * 1e6
 let dark_shift_uv = steps[0] * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
 let clamp_current_ua = vecmax(clamped) * 1e6
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus
 print valid_lines over_dark over_mid over_flag
-print ramp_step_mv step_mid_mv settle_uv dark_shift_uv hold_drift_lsb clamp_current_ua
+print ramp_step_mv step_mid_mv settle_uv sink_settle_uv dark_shift_uv hold_drift_lsb clamp_current_ua
 print code_error_lsb
 .endc
 

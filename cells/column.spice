@@ -10,6 +10,14 @@ xpixel   vdd vss vrd rst sel pd col                   pixel
 xline    col vrd vss                                  column_line
 xbias    vdd vss iref col vbn bt0 bt1 bt2 bt3         column_bias
 
+* dark keeper
+* A pixel held in reset drives the line while sel is low, so the line stays
+* at its dark level between lines. Otherwise the sink pulls it to ground,
+* leaves saturation, and its gate is still recovering through the bias
+* filter at the next line's clamp.
+xkeepinv sel vss vss vdd vdd sel_n                     sky130_fd_sc_hd__inv_1
+xkeeper  vdd vss vrd vdd sel_n keep_pd col             pixel
+
 * double sampling
 xclamp   vdd vss clamp vref col ramp inp inn          clamp
 

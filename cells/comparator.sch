@@ -5,28 +5,28 @@ V {}
 S {}
 E {}
 T {comparator.sch   continuous-time comparator, two stages} -520 -420 0 0 0.4 0.4 {}
-T {pair: lvt 7/2, 1.5 mV Vt sigma each, inputs down to 0.8 V} 60 -330 0 0 0.2 0.2 {}
-T {load: lvt 7/4 for Vt matching, lvt keeps outa above the tail} 360 -490 0 0 0.2 0.2 {}
+T {pair: lvt 7/2 in two fingers as drawn, 1.5 mV Vt sigma each, inputs down to 0.8 V} 60 -330 0 0 0.2 0.2 {}
+T {load: lvt 7/4 in two fingers as drawn, for Vt matching, lvt keeps outa above the tail} 360 -490 0 0 0.2 0.2 {}
 T {tail: 200 reference units, 4 uA} 60 -130 0 0 0.2 0.2 {}
 T {second stage: lvt 1/1 balances the load density, so no systematic offset} 660 -490 0 0 0.2 0.2 {}
 T {second-stage sink: 100 reference units, 2 uA} 660 -130 0 0 0.2 0.2 {}
 T {output inverter: drives one flip-flop D pin} 960 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 -280 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 -250 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -280 0 0 {name=M2 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -280 0 0 {name=M2 L=2 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 180 -280 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 -250 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -280 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M3 L=4 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M3 L=4 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -440 0 0 {name=l10 lab=outa}
 C {lab_pin.sym} 20 -410 0 1 {name=l11 lab=outa}
 C {lab_pin.sym} 20 -440 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M4 L=4 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M4 L=4 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 180 -440 0 0 {name=l14 lab=outa}
 C {lab_pin.sym} 220 -410 0 1 {name=l15 lab=outb}
@@ -70,14 +70,14 @@ C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1 W=0.35 L=110 model=res_hig
 C {lab_pin.sym} 500 170 0 0 {name=l200 lab=vbn}
 C {lab_pin.sym} 500 230 0 0 {name=l201 lab=stage_bias}
 C {lab_pin.sym} 480 200 0 0 {name=l202 lab=vss}
-T {park: 0.42/0.15 shorts outb to the tail, so outb rests at its floor under the clamp} 360 -200 0 0 0.2 0.2 {}
-T {dummy on outa, gate off, balances the switch's junction and overlap} 360 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {park: lvt 0.42/0.15 shorts outb to the tail, so outb rests at its floor under the clamp; a standard device needs 1.13 V of gate at ss_cold with its source on the tail} 360 -200 0 0 0.2 0.2 {}
+T {dummy on outa, lvt, gate off, balances the switch junction and overlap} 360 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l210 lab=outb}
 C {lab_pin.sym} 380 -120 0 0 {name=l211 lab=park}
 C {lab_pin.sym} 420 -90 0 1 {name=l212 lab=tail}
 C {lab_pin.sym} 420 -120 0 1 {name=l213 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -120 0 0 {name=MKD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -120 0 0 {name=MKD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -150 0 1 {name=l214 lab=outa}
 C {lab_pin.sym} 480 -120 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 520 -90 0 1 {name=l216 lab=tail}

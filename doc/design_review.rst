@@ -220,14 +220,18 @@ the pixel and the trim array extracted, at the corner named.
        offset sigma as 6.6 mV.
      - Port ``park`` holds outb at the tail until 1 us into the exposure.
        A mirror-image neutraliser on each drain balances the common kick of
-       the release (failure notes, section 1).
+       the release. The park switch is an lvt device, because a standard
+       one stays off at ss_cold and let one sample's trim curve go flat
+       (failure notes, section 1).
      - trim: ``offset_sigma_limit`` (at most 4 mV, 30 samples, every corner)
-       and ``trim_step`` (0.80 to 1.0 mV at code 16). In the check's run the
-       offset sigma read 3.15 to 3.25 mV over the corners and the step 0.815
-       to 0.904 mV. One sample at ss_cold was trimmed to 9.09 mV and stays
-       in the pending list. The
-       offset against every code is recorded by ``make trim-curve``, which
-       has not been run on this revision.
+       and ``trim_step`` (0.80 to 1.0 mV at code 16). With the comparator
+       drawn and extracted, ``signoff sim signoff/column.toml trim`` read an
+       offset sigma of 3.02, 3.56 and 3.14 mV, a worst trimmed offset of
+       0.47, 0.53 and 0.59 mV, and a step of 0.845, 0.898 and 0.916 mV at
+       tt, ss_cold and ff_hot. ``make trim-curve`` records the offset
+       against every code on nominal devices (doc/records/trim_curve.csv,
+       generated). Its worst step lies 16.7, 8.1 and 17.9 % off the mean
+       step of 0.925, 0.934 and 0.989 mV, within the 20 % asked.
    * - 6.2
      - A trimmed comparator rested at mid-rail under the clamp, and its
        output inverter drew 25.8 uA.
@@ -239,12 +243,15 @@ the pixel and the trim array extracted, at the corner named.
      - The column moved 0.28 mV in the last microsecond of the settle on a
        dark line, while the sink's gate recovered from a column that had
        collapsed between lines.
-     - Not repaired at that cause yet. The column still falls while ``sel``
-       is low between lines. With the comparator parked under the clamp the
-       row is met at every corner, but the sink gate's recovery was not
-       measured on this revision, so the case stays open here.
-     - convert: ``column_settled``. Measured 2.1 uV at tt, 1.9 uV at ss_cold
-       and 12.5 uV at ff_hot against 100 uV.
+     - A pixel held in reset drives the line while ``sel`` is low (the dark
+       keeper in the column top), so the line stays at its dark level
+       between lines and the sink never leaves saturation.
+     - convert: ``column_settled`` and the printed ``sink_settle_uv``, the
+       sink gate's movement over the same microsecond. ``signoff sim
+       signoff/column.toml convert`` read 2.3 uV of column movement at tt
+       and 12.6 uV at ff_hot against 100 uV, with the sink's gate moving
+       1.1 uV at ff_hot. The 12.6 uV at ff_hot is the photodiode's own
+       leakage drift, not the sink.
    * - 6.4
      - At 70 C the off reset device recharged an over-exposed photodiode
        (code 911 with ``over`` clear at ff_hot), and a mid-scale one drifted
@@ -280,3 +287,20 @@ the pixel and the trim array extracted, at the corner named.
        the whole conversion.
      - power: ``power_uw`` 18.42 uW at tt (column 17.19 uW, logic 67.6 fC a
        clock or 1.22 uW). tests/test_power.py
+   * - 6.8
+     - The drawn comparator read -1.47 mV at code 16 on nominal devices at
+       tt, 1.2 mV from its schematic, a systematic part that the trim span
+       would carry in every column.
+     - The schematic gives the pair and the load two fingers, as drawn, so
+       both sit in the same model bin, and the wiring of inp and inn to
+       outa, outb and park was evened out (failure notes, section 1).
+     - trim on nominal devices (``--samples 0``): -0.75 and -0.91 mV at tt
+       and ss_cold with every block as schematic, -1.05 and -0.97 mV with
+       the drawn blocks extracted.
+   * - 6.9
+     - With the drawn comparator extracted, the line conversion passed 30
+       minutes at tt.
+     - ``make merged`` joins the 300 extracted bias units into two devices
+       with m, as the schematic has them.
+     - tests/test_units.py. The conversion at tt took 12 minutes on a
+       loaded machine with the merged netlist.

@@ -99,12 +99,51 @@ with its cause and the fix taken.
        and clamps it. After the strobe ends the device keeps conducting at
        70 C and pulls pd back up, and the column rose 120 mV during the
        conversion until it crossed the ramp.
-     - Open, and listed in the pending list. A reset gate held below
-       ground while off, or an over-range check at the start of the
-       conversion, are the candidate fixes.
+     - The logic raises ``probe`` 3 clocks after the strobe falls, while
+       the ramp stands at its full-scale end, and a line whose comparator
+       does not answer ends as 1023 with ``over`` set.
    * - At ff_hot a mid-scale column drifted 2.3 LSB over the conversion.
      - The same reset device leaks into pd at 70 C with the strobe off.
      - Open, and listed in the pending list with the reset leakage.
+   * - At ss_cold one of 30 samples was trimmed to 9.09 mV. Its offset
+       stayed within 1.36 to 1.49 mV from code 13 to 17, so the search read
+       a step of 0.52 mV and ran to code 1.
+     - The park switch was a standard nfet of 0.42/0.15. With its source
+       on the tail its threshold at ss_cold is 1.13 V against 0.96 V of
+       gate drive, so it carried 30 to 50 nA and outb settled under the
+       clamp at a level set by the trim code (0.75 to 1.22 V from code 8 to
+       24). Its fall to the floor when the clamp opened reached inp through
+       the neutraliser and inn through the pair's gate-drain capacitance by
+       different amounts, which cancelled the trim over those codes.
+     - The park switch and its dummy are nfet_01v8_lvt of the same size.
+       On the schematic outb then sits within 30 mV of the tail under the
+       clamp in every sample at ss_cold.
+   * - The drawn comparator read -1.47 mV at code 16 on nominal devices at
+       tt, against -0.29 mV on its schematic.
+     - Two causes. The schematic gave the pair and the load one finger of
+       7 um, a different model bin from the two 3.5 um fingers drawn, with
+       about 15 % less current at the same bias. The wiring also coupled inn
+       0.22 fF more to outb than inp, and inp 0.24 fF more to outa than inn.
+     - The schematic says nf 2 for the pair and the load. Plates on the
+       neutraliser gates even out the coupling to outa and outb, and park
+       runs in metal 2 clear of the inputs. On nominal devices the trim
+       bench then reads -0.75 mV at tt and -0.91 mV at ss_cold with every
+       block as schematic, and -1.05 and -0.97 mV with the pixel, the trim
+       array and the comparator extracted.
+   * - With the drawn comparator every transient of the column ran several
+       times slower (the line conversion passed 30 minutes at tt).
+     - Magic extracts the 300 bias units of 0.42/4 as 300 devices.
+     - ``make merged`` merges units that share nets, model and size into one
+       device with m, as the schematic's ``mult`` has them, and the
+       configurations simulate that netlist. Groups of fewer than 10 units
+       keep their own mismatch draws.
+   * - Between lines the column fell to ground and the sink's gate was still
+       recovering through its 100 kOhm filter at the next clamp.
+     - While ``sel`` is low no pixel drives the line, so the sink leaves
+       saturation and kicks its gate.
+     - A pixel held in reset drives the line while ``sel`` is low (the dark
+       keeper in the column top). The sink's gate now moves 1.1 uV in the
+       last microsecond before the clamp opens at ff_hot.
 
 2. Benches and logic
 ====================
@@ -203,6 +242,12 @@ in the following table.
        conversion, and the kit-cell logic runs alone over 41 clocks that
        hold the capture, as charge per clock. At tt the column line takes
        1.6 minutes and the logic window 9 minutes, in parallel.
+   * - ``make power-whole`` and ``make trim-curve`` stopped at the bench's
+       20 minutes.
+     - The records run for hours, past the minutes that bound the check.
+     - The records run through records/column.toml, which includes the
+       check's configuration and stretches its time-outs eightfold. The
+       trim curve is taken in two halves a corner.
    * - The power bench could not run the whole 1024-clock conversion.
      - The kit-cell logic costs about 23 s of simulation per microsecond at
        the step it needs, over an hour for the conversion.

@@ -98,6 +98,7 @@ set outb_y     4.30
 set outa_y     5.95
 set load_y     7.00
 set switch_y   4.30
+set park_y     6.45
 set array_top -2.80
 set ring_top  -2.45
 set ring_low -29.55
@@ -122,6 +123,18 @@ fingers ndiff nfetlvt ndc  $neutral 0 2.4 {2}
 foreach x [list -3.435 -1.145 1.145 3.435 -$neutral $neutral] {
     rect poly $x-1 -0.515 $x+1 0
     gate_pad $x -0.35
+}
+
+# The neutralisers have less gate edge beside their straps than the pair
+# has beside its drains, so an m1 plate on each neutraliser gate, between
+# its straps, makes up the wiring coupling. The heights give inp and inn
+# equal extracted coupling to outb (right) and outa (left). The left plate
+# is taller because the pair couples more to outa than to outb.
+foreach {side top} {-1 3.68 1 3.50} {
+    set x [expr {$neutral * $side}]
+    rect poly $x-1 2.4 $x+1 3.065
+    gate_pad $x 2.9
+    rect m1 $x-0.875 2.735 $x+0.875 $top
 }
 
 foreach side {-1 1} {
@@ -160,16 +173,29 @@ foreach {x y} [list -3.435 $upper_y 3.435 $lower_y $neutral $lower_y \
 # share the pair's tail straps as sources.
 foreach side {-1 1} {
     set x [expr {2.07 * $side}]
-    fingers ndiff "" ndc $x $switch_y 0.42 {0.15}
+    fingers ndiff nfetlvt ndc $x $switch_y 0.42 {0.15}
     rect poly $x-0.075 $switch_y+0.42 $x+0.075 $switch_y+0.77
     gate_pad $x $switch_y+0.77 0
-    rect li [expr {min($x, 11.285 * $side)}] $switch_y+0.685 \
-            [expr {max($x, 11.285 * $side)}] $switch_y+0.855
-    rect mcon 11.2*$side-0.085 $switch_y+0.685 11.2*$side+0.085 $switch_y+0.855
 }
 
-# park pad; the gate of MKD meets the vss strap at x = -11.2
-rect m1 11.07 $switch_y+0.40 11.33 $switch_y+1.10
+# MKD gate to the vss strap at x = -11.2
+rect li   -11.285 $switch_y+0.685 -2.07   $switch_y+0.855
+rect mcon -11.285 $switch_y+0.685 -11.115 $switch_y+0.855
+
+# Park swings the full supply while the inputs float, and 0.01 fF more to
+# one input than to the other moves the offset by about 0.09 mV. It rises
+# at MK and runs to its pad in m2 over the load, away from the A finger
+# and MN1. The li stub over the A finger matches the MK gate's own
+# coupling to the B finger below it.
+rect li   2.07  $switch_y+0.685 3.3   $switch_y+0.855
+rect mcon 1.985 $switch_y+0.685 2.155 $switch_y+0.855
+rect m1   1.94  $switch_y+0.61  2.2   $park_y+0.32
+via 2.07 $park_y
+via 11.2 $park_y
+rect m2 1.94 $park_y 11.33 $park_y+0.32
+
+# park pad
+rect m1 11.07 $switch_y+0.40 11.33 $park_y+0.32
 
 # ----------------------------------------------------------------------------
 # Preamplifier outputs

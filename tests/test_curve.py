@@ -70,3 +70,19 @@ def test_read_garbled_row_fails(tmp_path):
 def test_read_missing_file_fails(tmp_path):
     with pytest.raises(curve.CurveError, match="no such file"):
         curve.read(tmp_path / "absent.csv")
+
+
+def test_read_two_parts_in_either_order(tmp_path):
+    low, high = tmp_path / "curve_00_15.csv", tmp_path / "curve_16_31.csv"
+    low.write_text("code,offset_mv\n" + "".join(f"{c},{v:.4f}\n" for c, v in enumerate(line()) if c < 16))
+    high.write_text("code,offset_mv\n" + "".join(f"{c},{v:.4f}\n" for c, v in enumerate(line()) if c >= 16))
+    assert curve.read(low, high) == pytest.approx(line(), abs=1e-4)
+    assert curve.read(high, low) == pytest.approx(line(), abs=1e-4)
+
+
+def test_read_code_in_two_parts_fails(tmp_path):
+    whole, again = tmp_path / "curve_00_31.csv", tmp_path / "curve_05_05.csv"
+    whole.write_text("code,offset_mv\n" + "".join(f"{c},{v:.4f}\n" for c, v in enumerate(line())))
+    again.write_text("code,offset_mv\n5,0.0\n")
+    with pytest.raises(curve.CurveError, match="given twice"):
+        curve.read(whole, again)

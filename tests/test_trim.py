@@ -109,6 +109,25 @@ def test_curve_is_written_code_by_code(tmp_path):
     assert offsets[16] == pytest.approx(-2.0)
 
 
+def test_curve_part_writes_its_codes_only(tmp_path):
+    codes = trim.curve_codes("16-31")
+    trim.curve(linear_offset(-2.0, 0.5), tmp_path / "part.csv", codes)
+    lines = (tmp_path / "part.csv").read_text().splitlines()
+    assert len(lines) == 17
+    assert lines[1] == "16,-2.0000" and lines[-1] == "31,5.5000"
+
+
+def test_curve_codes():
+    assert list(trim.curve_codes("all")) == list(range(32))
+    assert list(trim.curve_codes("3-5")) == [3, 4, 5]
+
+
+@pytest.mark.parametrize("bad", ["1", "5-3", "0-32", "a-b", ""])
+def test_curve_codes_garbled_fail(bad):
+    with pytest.raises(trim.TrimError, match="curve codes"):
+        trim.curve_codes(bad)
+
+
 @pytest.mark.parametrize("bad", [None, math.nan, "garbage"])
 def test_missing_offset_stops_the_span(bad):
     with pytest.raises(trim.TrimError, match="trim code 31"):

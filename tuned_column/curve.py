@@ -27,26 +27,30 @@ class Straightness:
         return self.worst_fraction <= LIMIT
 
 
-def read(path):
-    """Offsets (mV) at codes 0 to 31 from a curve.csv of the trim bench."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["code", "offset_mv"]:
-        raise CurveError(f"{path}: header 'code,offset_mv' expected")
+def read(*paths):
+    """Offsets (mV) at codes 0 to 31 from the curve files of the trim bench's parts."""
+    if not paths:
+        raise CurveError("no curve file")
     offsets = {}
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            code, value = int(row[0]), float(row[1])
-        except (IndexError, ValueError):
-            raise CurveError(f"{path}:{number}: not a code and an offset: {row!r}") from None
-        if not math.isfinite(value):
-            raise CurveError(f"{path}:{number}: offset not finite")
-        offsets[code] = value
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise CurveError(f"{path}: no such file")
+        with path.open(newline="") as handle:
+            rows = list(csv.reader(handle))
+        if not rows or rows[0] != ["code", "offset_mv"]:
+            raise CurveError(f"{path}: header 'code,offset_mv' expected")
+        for number, row in enumerate(rows[1:], 2):
+            try:
+                code, value = int(row[0]), float(row[1])
+            except (IndexError, ValueError):
+                raise CurveError(f"{path}:{number}: not a code and an offset: {row!r}") from None
+            if not math.isfinite(value):
+                raise CurveError(f"{path}:{number}: offset not finite")
+            if code in offsets:
+                raise CurveError(f"{path}:{number}: code {code} given twice")
+            offsets[code] = value
     if sorted(offsets) != list(range(CODES)):
-        raise CurveError(f"{path}: codes 0 to {CODES - 1} expected once each")
+        raise CurveError(f"{', '.join(map(str, paths))}: codes 0 to {CODES - 1} expected once each")
     return [offsets[code] for code in range(CODES)]
 
 

@@ -249,9 +249,22 @@ def span(measure_offset):
     return min(zero - low, high - zero)
 
 
-def curve(measure_offset, path):
-    offsets = [checked(measure_offset(code), f"offset at trim code {code}") for code in range(OFFSET_CODES)]
-    lines = ["code,offset_mv"] + [f"{code},{value:.4f}" for code, value in enumerate(offsets)]
+def curve_codes(text):
+    """Codes of a curve request: 'all', or 'FIRST-LAST' inclusive."""
+    if text == "all":
+        return range(OFFSET_CODES)
+    match = re.fullmatch(r"(\d+)-(\d+)", text)
+    if not match:
+        raise TrimError(f"curve codes {text!r}: 'all' or 'FIRST-LAST' expected")
+    first, last = int(match.group(1)), int(match.group(2))
+    if not 0 <= first <= last < OFFSET_CODES:
+        raise TrimError(f"curve codes {text!r}: outside 0 to {OFFSET_CODES - 1}")
+    return range(first, last + 1)
+
+
+def curve(measure_offset, path, codes=range(OFFSET_CODES)):
+    offsets = [checked(measure_offset(code), f"offset at trim code {code}") for code in codes]
+    lines = ["code,offset_mv"] + [f"{code},{value:.4f}" for code, value in zip(codes, offsets)]
     Path(path).write_text("\n".join(lines) + "\n")
     return offsets
 
@@ -284,9 +297,12 @@ def main(argv=()):
         offset = choose_offset(measure)
         step_mv = step_at_zero(measure)
 
-        # The whole curve is taken only on request, for the datasheet record.
-        if os.environ.get("TUNED_COLUMN_CURVE"):
-            curve(measure, folder / "curve.csv")
+        # The curve is taken only on request, for the datasheet record, in
+        # parts so that each run stays within the bench's minutes.
+        request = os.environ.get("TUNED_COLUMN_CURVE")
+        if request:
+            codes = curve_codes(request)
+            curve(measure, folder / f"curve_{codes[0]:02d}_{codes[-1]:02d}.csv", codes)
     except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
