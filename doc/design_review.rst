@@ -225,13 +225,15 @@ the pixel and the trim array extracted, at the corner named.
        (failure notes, section 1).
      - trim: ``offset_sigma_limit`` (at most 4 mV, 30 samples, every corner)
        and ``trim_step`` (0.80 to 1.0 mV at code 16). With the comparator
-       drawn and extracted, ``signoff sim signoff/column.toml trim`` read an
-       offset sigma of 3.02, 3.56 and 3.14 mV, a worst trimmed offset of
-       0.47, 0.53 and 0.59 mV, and a step of 0.845, 0.898 and 0.916 mV at
-       tt, ss_cold and ff_hot. ``make trim-curve`` records the offset
+       drawn and extracted and the park switch an lvt device, the check's
+       run read an offset sigma of 3.57, 3.83 and 3.62 mV, a worst trimmed
+       offset of 0.60, 0.49 and 0.49 mV, and a step of 0.842, 0.868 and
+       0.913 mV at tt, ss_cold and ff_hot. The trim search walks to the sign
+       change of the offset, because a mismatch sample can leave almost no
+       step where the largest bit turns (tests/test_trim.py). ``make trim-curve`` records the offset
        against every code on nominal devices (doc/records/trim_curve.csv,
-       generated). Its worst step lies 16.7, 8.1 and 17.9 % off the mean
-       step of 0.925, 0.934 and 0.989 mV, within the 20 % asked.
+       generated). Its worst step lies 16.8, 8.0 and 18.0 % off the mean
+       step of 0.921, 0.902 and 0.989 mV, within the 20 % asked.
    * - 6.2
      - A trimmed comparator rested at mid-rail under the clamp, and its
        output inverter drew 25.8 uA.
@@ -270,10 +272,11 @@ the pixel and the trim array extracted, at the corner named.
        clamp, and the trim bench puts a dark pixel and its column line on
        the column (0.708 V at tt). The convert bench starts the comparator
        inputs at vref with ``.ic``.
-     - decision: ``delay_ns`` 142 ns at tt, 97 ns at ss_cold and 176 ns at
-       ff_hot in the check's run, with the extracted trim array on outa and
-       outb (69.0, 51.9 and 86.9 ns with its schematic). trim at every
-       corner.
+     - decision: ``delay_ns`` 158, 106 and 205 ns at tt, ss_cold and
+       ff_hot in the check's run, with the comparator and the trim array
+       extracted. In the comparator's own configuration, with the trim
+       array's schematic on outa and outb, the extracted comparator reads
+       93.9, 67.2 and 120.1 ns. trim at every corner.
    * - 6.6
      - The trim command stopped an ngspice run after 120 s.
      - The time-out was removed. The bench's own minutes in the
@@ -285,8 +288,9 @@ the pixel and the trim array extracted, at the corner named.
        the kit-cell logic alone over a window that holds the capture, as
        charge per clock. ``make power-whole`` runs the kit-cell logic over
        the whole conversion.
-     - power: ``power_uw`` 18.42 uW at tt (column 17.19 uW, logic 67.6 fC a
-       clock or 1.22 uW). tests/test_power.py
+     - power: ``power_uw`` 18.43 uW at tt (column 17.19 uW, logic 67.6 fC a
+       clock or 1.22 uW). ``make power-whole`` gave 40.7 fC a clock over
+       the 1029 clocks of the conversion. tests/test_power.py
    * - 6.8
      - The drawn comparator read -1.47 mV at code 16 on nominal devices at
        tt, 1.2 mV from its schematic, a systematic part that the trim span
@@ -296,7 +300,9 @@ the pixel and the trim array extracted, at the corner named.
        outa, outb and park was evened out (failure notes, section 1).
      - trim on nominal devices (``--samples 0``): -0.75 and -0.91 mV at tt
        and ss_cold with every block as schematic, -1.05 and -0.97 mV with
-       the drawn blocks extracted.
+       the drawn blocks extracted, before the park switch became an lvt
+       device. The lvt switch adds about -1.8 mV at ss_cold on the
+       schematic, which the trim takes up.
    * - 6.9
      - With the drawn comparator extracted, the line conversion passed 30
        minutes at tt.
@@ -304,3 +310,19 @@ the pixel and the trim array extracted, at the corner named.
        with m, as the schematic has them.
      - tests/test_units.py. The conversion at tt took 12 minutes on a
        loaded machine with the merged netlist.
+   * - 6.10
+     - At ss_cold one mismatch sample's offset stayed flat from code 13 to
+       17 and was trimmed to 9.09 mV.
+     - The park switch became an lvt device, because the standard one does
+       not turn on at ss_cold and leaves outb at a level that follows the
+       trim code (failure notes, section 1).
+     - trim at ss_cold, 30 samples: worst 0.49 mV in the check's run.
+   * - 6.11
+     - At the crossing ss 1.62 V 0 C with passives low, the code error of
+       the mid-scale line reads 7.30 LSB against 6, and the reset leakage
+       and column hold miss at both ff crossings.
+     - Not repaired. The code error is a gain difference of 1.8 % between
+       the column and ramp sides whose cause is not isolated, and the
+       leakage is the reset device's, as at ff_hot. All three stand in the
+       pending list.
+     - ``make crossings`` (doc/crossings.rst).

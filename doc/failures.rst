@@ -118,6 +118,17 @@ with its cause and the fix taken.
      - The park switch and its dummy are nfet_01v8_lvt of the same size.
        On the schematic outb then sits within 30 mV of the tail under the
        clamp in every sample at ss_cold.
+   * - With the lvt park, one of 30 samples at ff_hot was trimmed to
+       10.6 mV.
+     - Its trim array gave 0.63 mV at code 15 and 0.68 mV at code 16, a
+       step of 0.05 mV where the largest bit turns (mismatch of the 16
+       units against the other 15 and the fixed unit). The search refined
+       its estimate on that local step and ran to code 4.
+     - The search takes its estimate from the step over eight codes only,
+       then walks to the sign change and keeps the smaller residual of the
+       two codes either side of it and of the estimate's neighbours. The
+       worst of 30 samples is then 0.60, 0.49 and 0.49 mV at tt, ss_cold and
+       ff_hot.
    * - The drawn comparator read -1.47 mV at code 16 on nominal devices at
        tt, against -0.29 mV on its schematic.
      - Two causes. The schematic gave the pair and the load one finger of
@@ -129,7 +140,8 @@ with its cause and the fix taken.
        runs in metal 2 clear of the inputs. On nominal devices the trim
        bench then reads -0.75 mV at tt and -0.91 mV at ss_cold with every
        block as schematic, and -1.05 and -0.97 mV with the pixel, the trim
-       array and the comparator extracted.
+       array and the comparator extracted. These figures precede the lvt
+       park switch of the entry above.
    * - With the drawn comparator every transient of the column ran several
        times slower (the line conversion passed 30 minutes at tt).
      - Magic extracts the 300 bias units of 0.42/4 as 300 devices.

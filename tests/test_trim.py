@@ -57,6 +57,41 @@ def test_neighbour_with_the_smaller_residual_is_kept():
     assert second.code == 19
 
 
+def test_flat_step_where_the_largest_bit_turns_is_walked_past():
+    # a mismatch sample at ff_hot: 0.63 mV at code 15, 0.68 mV at code 16
+    def measure(code):
+        return 0.68 + 1.01 * (code - 16) if code >= 16 else 0.63 + 1.0 * (code - 15)
+    result = trim.choose_offset(measure)
+    assert result.code == 14
+    assert abs(result.residual_mv) == pytest.approx(0.37)
+    assert not result.beyond_span
+
+
+def test_flat_middle_is_walked_down_to_the_sign_change():
+    # a mismatch sample at ss_cold: flat from code 12 to 17, zero between 10 and 11
+    def measure(code):
+        if code <= 11:
+            return 0.1 + 0.9 * (code - 11)
+        if code <= 17:
+            return 1.36 + 0.03 * (code - 12)
+        return 1.51 + 0.57 * (code - 17)
+    result = trim.choose_offset(measure)
+    assert result.code == 11
+    assert abs(result.residual_mv) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("step", [0.8, -0.8])
+def test_estimate_three_codes_short_walks_either_way(step):
+    # the probe's step is twice the step near zero, so the estimate falls short
+    def measure(code):
+        slope = step if abs(code - 16) <= 6 else 3 * step
+        return -4.2 + slope * (code - 16) if code <= 22 else -4.2 + step * 6 + 3 * step * (code - 22)
+    result = trim.choose_offset(measure)
+    expected = min(range(32), key=lambda c: abs(measure(c)))
+    assert result.code == expected
+    assert abs(result.residual_mv) <= abs(step) / 2 + 1e-9
+
+
 def test_offset_beyond_the_span_keeps_the_end_code():
     high = trim.choose_offset(linear_offset(-40.0, 0.8))
     low = trim.choose_offset(linear_offset(40.0, 0.8))

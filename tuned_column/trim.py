@@ -116,20 +116,23 @@ def choose_offset(measure_offset):
     if abs(step) < 1e-6:
         raise TrimError(f"offset step of {step:g} mV per code: trim has no effect")
 
-    # first estimate, then refine on the local step from the two nearest codes
+    # The estimate comes from the step over eight codes. Mismatch can leave a
+    # step of almost nothing where the largest bit turns, so the local slope
+    # is never trusted. The search walks from the estimate to the sign
+    # change instead, at most once across the range.
     code, beyond = _estimate(OFFSET_ZERO, untrimmed, step)
-    offset(code)
-    nearest = sorted(measured, key=lambda c: (abs(c - code), c))
-    if len(nearest) >= 2 and nearest[0] != nearest[1]:
-        local = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[0] - nearest[1])
-        if abs(local) > 1e-6 and local * step > 0:
-            code, beyond = _estimate(nearest[0], measured[nearest[0]], local)
+    direction = -1 if offset(code) * step > 0 else 1
+    here = code
+    while 0 <= here + direction < OFFSET_CODES and offset(here) * offset(here + direction) > 0:
+        here += direction
+    bracket = [here, here + direction] if 0 <= here + direction < OFFSET_CODES else [here]
+    beyond = len(bracket) == 1
 
-    # residual at the code and both neighbours, smallest kept
-    for candidate in (code - 1, code, code + 1):
+    # both sides of the sign change and the estimate's neighbours, smallest kept
+    for candidate in (code - 1, code + 1):
         if 0 <= candidate < OFFSET_CODES:
             offset(candidate)
-    finalists = [c for c in (code - 1, code, code + 1) if c in measured]
+    finalists = sorted(set(bracket) | {c for c in (code - 1, code, code + 1) if c in measured})
     best = min(finalists, key=lambda c: (abs(measured[c]), abs(c - code), c))
     return OffsetResult(best, measured[best], untrimmed, step, beyond, measured)
 

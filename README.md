@@ -35,24 +35,23 @@ saturation and its filtered gate is settled when the next line starts.
 ## 1. Results
 
 The table below gives each row of the specification with its figure at each
-corner, from the `make check` run of `.ci/run` on a clean clone on
-2026-12-24 (wall time 22 minutes), made before the comparator was drawn. In
-the column's benches the pixel and the offset trim array are simulated as
-extracted layouts (capacitance only), and the comparator and the other
-blocks are schematics.
+corner, from the `make check` run of `.ci/run` on a clean clone of this
+revision on 2026-12-24. The pixel, the offset trim array and the comparator
+are simulated as layouts extracted by Magic (capacitance only), and the
+column line, bias, clamp and kit cells as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.639 V | 0.562 V | 0.587 V | linearity |
-| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.459 mV | 9.09 mV (unmet) | 0.510 mV | trim |
-| Comparator offset sigma before trim, 30 samples | reported, project row at most 4 mV | 3.15 mV | 3.25 mV | within 3.15 to 3.25 mV | trim |
+| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.605 mV | 0.491 mV | 0.490 mV | trim |
+| Comparator offset sigma before trim, 30 samples | reported, project row at most 4 mV | 3.57 mV | 3.83 mV | 3.62 mV | trim |
 | Column bias error after trim, nominal | at most 5 % | 0.51 % | 0.56 % | 0.53 % | trim |
 | Column bias error after trim, worst of 30 samples | at most 5 % | 1.04 % | 1.28 % | 1.06 % | trim |
-| Decision delay at 5 mV overdrive | at most 300 ns | 142 ns | 97 ns | 176 ns | decision |
-| Readout noise, column-referred | at most 600 uV | 332 uV | 299 uV | 376 uV | noise |
+| Decision delay at 5 mV overdrive, in the column | at most 300 ns | 158 ns | 106 ns | 205 ns | decision |
+| Readout noise, column-referred | at most 600 uV | 343 uV | 302 uV | 395 uV | noise |
 | Pixel reset noise, column-referred | reported | 620 uV | 582 uV | 662 uV | noise |
 | Power during conversion | at most 40 uW | 18.4 uW | | | power |
-| Code error of a mid-scale line | at most 6 LSB | 2.63 LSB | 4.29 LSB | 1.02 LSB | convert |
+| Code error of a mid-scale line | at most 6 LSB | 1.61 LSB | 4.23 LSB | 0.98 LSB | convert |
 | Model swing against the transistors | at most 2 % | not built | | | model |
 | Logic bench, reset test, flow slack and violations | no failure, no negative slack | not built | | | logic, flow |
 
@@ -63,32 +62,43 @@ is the column's supply over the whole conversion of one mid-scale line with
 the logic in d_cosim (17.19 uW, the 2 uA reference included), plus the
 logic as kit cells alone over 41 clocks that hold the capture (67.6 fC a
 clock, 1.22 uW at 10 MHz, and 0.01 uW for its clock pins). `make
-power-whole` runs the kit-cell logic over the whole conversion, about two
-hours on one core. It has not been run on this revision, so no whole-conversion
-figure stands beside the window's yet.
+power-whole` ran the kit-cell logic over the whole conversion (1029 clocks)
+on the revision before the park switch became an lvt device, which leaves
+the logic unchanged. It gave 40.7 fC a clock (0.73 uW) and 17.94 uW in all,
+so the window's figure is the higher of the two.
 
 The column's own rows, from the same run, are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dark code, offset trim at 14 and 18 | 10 to 60 | 27, 20 | 27, 20 | 26, 18 |
+| Dark code, offset trim at 14 and 18 | 10 to 60 | 29, 22 | 30, 23 | 28, 21 |
 | Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 1023, set |
 | Every line ends with `valid` | 5 of 5 | 5 | 5 | 5 |
-| Column movement in the last microsecond before the clamp opens | at most 100 uV | 2.1 uV | 1.9 uV | 12.5 uV |
+| Column movement in the last microsecond before the clamp opens | at most 100 uV | 2.3 uV | 2.1 uV | 12.6 uV |
 | Mid-scale column drift over the conversion | at most 1 LSB | 0.09 LSB | 0.07 LSB | 2.15 LSB (unmet) |
 | Reset off current at the floor of the window | at most 0.3 pA | 0.200 pA | 0.011 pA | 4.23 pA (unmet) |
-| Offset trim step at code 16 | 0.80 to 1.0 mV | 0.815 mV | 0.878 mV | 0.904 mV |
-| Supply current while the clamp is closed | at most 12 uA | 11.07 uA | 10.87 uA | 11.40 uA |
+| Offset trim step at code 16 | 0.80 to 1.0 mV | 0.842 mV | 0.868 mV | 0.913 mV |
+| Supply current while the clamp is closed | at most 12 uA | 11.07 uA | 10.88 uA | 11.40 uA |
 
-The drawn pixel (9.92 um2) and offset trim array (703.7 um2) pass DRC in both
-decks, LVS and extraction in their own configurations, and the pixel's swing
-row passes there. The drawn comparator (1752.6 um2) passes DRC, LVS and
-extraction in signoff/comparator.toml, where its decision delay on the
-extracted netlist reads 92.1 ns at tt, 67.9 ns at ss_cold and 116.4 ns at
-ff_hot. The column's own configuration does not simulate it as extracted
-yet. Rows that are not met,
-and parts that are not built yet, are listed in `signoff/pending`, which CI
-prints.
+The drawn blocks are signed off in their own configurations, where each
+passes DRC in both decks, LVS and extraction, and meets its row on the
+extracted netlist as given in the following table.
+
+| Block | Area | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pixel | 9.92 um2 | swing, at least 0.3 V | 0.639 V | 0.562 V | 0.587 V |
+| offset_trim | 703.7 um2 | trim span, at least 12 mV | 13.58 mV | 13.27 mV | 14.38 mV |
+| comparator | 1752.6 um2 | decision delay, at most 300 ns | 93.9 ns | 67.2 ns | 120.1 ns |
+
+The comparator's own configuration loads it with the trim array's
+schematic, and the column's with the extracted array, whose wiring on outa
+and outb makes the column's figures the larger. A planted slip of the clamp
+capacitor (tests/faults/) fails the readout noise row, as the check's
+faults item shows. The records outside the check are the trim curve
+(doc/plots/trim_curve.png, worst step 16.8, 8.0 and 18.0 % off the mean at
+tt, ss_cold and ff_hot against 20 %) and the crossings (doc/crossings.rst).
+Rows that are not met, and parts that are not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 ## 2. Use
 
