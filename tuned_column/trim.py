@@ -98,8 +98,7 @@ class OffsetResult:
 
 def _estimate(code, offset_mv, step_mv):
     ideal = code - offset_mv / step_mv
-    clipped = min(max(round(ideal), 0), OFFSET_CODES - 1)
-    return clipped, not (-0.5 <= ideal <= OFFSET_CODES - 0.5)
+    return min(max(round(ideal), 0), OFFSET_CODES - 1)
 
 
 def choose_offset(measure_offset):
@@ -120,7 +119,7 @@ def choose_offset(measure_offset):
     # step of almost nothing where the largest bit turns, so the local slope
     # is never trusted. The search walks from the estimate to the sign
     # change instead, at most once across the range.
-    code, beyond = _estimate(OFFSET_ZERO, untrimmed, step)
+    code = _estimate(OFFSET_ZERO, untrimmed, step)
     direction = -1 if offset(code) * step > 0 else 1
     here = code
     while 0 <= here + direction < OFFSET_CODES and offset(here) * offset(here + direction) > 0:

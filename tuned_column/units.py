@@ -26,10 +26,10 @@ class UnitsError(ValueError):
 def parse_device(line):
     """Nets, model and parameters of a four-terminal X line, or None for any other line."""
     words = line.split()
-    if not words or not words[0].upper().startswith("X") or len(words) < 6 or "=" in words[5]:
+    if not words or not words[0].upper().startswith("X") or len(words) < 6:
         return None
     nets, model, rest = words[1:5], words[5], words[6:]
-    if "=" in model or any("=" in net for net in nets):
+    if any("=" in word for word in nets + [model]):
         return None
     parameters = {}
     for word in rest:
