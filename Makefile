@@ -84,7 +84,7 @@ trim-curve: netlists logic layout merged
 
 # shortest bench of each block at the crossings, one core per crossing
 CROSSINGS        := ss_cold_low,ff_hot_low,ff_hot_high
-CROSSING_BENCHES := linearity decision trim noise convert
+CROSSING_BENCHES := linearity decision gain trim noise convert
 
 crossings: netlists logic layout merged
 	@mkdir -p build/crossings

@@ -22,7 +22,7 @@ Whole column converting dark, mid-scale and over-range lines
 Vdd      vdd         0      {vdd}
 Vvrd     vrd_drive   0      0.65
 Rvrd     vrd_drive   vrd    100
-Vvref    vref_drive  0      1.3
+Vvref    vref_drive  0      1.25
 Rvref    vref_drive  vref   1k
 Iref     vdd         iref   2u
 
@@ -143,7 +143,7 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp park pd
 * The logic holds the clamp open in reset, so at the operating point the
 * comparator inputs float on their capacitors and settle only through gmin.
 * They start at vref, where the first line's clamp puts them anyway.
-.ic v(xcolumn.inp)=1.3 v(xcolumn.inn)=1.3
+.ic v(xcolumn.inp)=1.25 v(xcolumn.inn)=1.25
 
 * ----------------------------------------------------------------------------
 * Analysis and figures

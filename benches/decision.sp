@@ -24,7 +24,7 @@ Comparator decision delay at 5 mV overdrive through the released clamp
 * ---------------------------------------------------------------------------
 vsupply  vdd      0      {vdd}
 iref     vdd      iref   2u
-vref     refsrc   0      1.3
+vref     refsrc   0      1.25
 rref     refsrc   vref   1k
 vbt3     bt3src   0      {vdd}
 rbt3     bt3src   bt3    1k

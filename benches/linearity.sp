@@ -9,7 +9,7 @@ Linearity of the pixel on its column line
 Vdd      vdd        0      {vdd}
 Vvrd     vrd_drive  0      0.65
 Rvrd     vrd_drive  vrd    100
-Vvref    vref_drive 0      1.3
+Vvref    vref_drive 0      1.25
 Rvref    vref_drive vref   1k
 Iref     vdd        iref   2u
 

@@ -15,7 +15,7 @@ Readout noise of the column, from .noise and the sampled kT/C
 Vdd      vdd         0      {vdd}
 Vvrd     vrd_drive   0      0.65
 Rvrd     vrd_drive   vrd    100
-Vvref    vref_drive  0      1.3
+Vvref    vref_drive  0      1.25
 Rvref    vref_drive  vref   1k
 Iref     vdd         iref   2u
 Vramp    ramp_drive  0      0.9
@@ -48,8 +48,8 @@ Xtrim    vdd 0 vbn outa outb ot0 ot1 ot2 ot3 ot4 offset_trim
 * ----------------------------------------------------------------------------
 * Comparator alone, inputs at the clamp level
 * ----------------------------------------------------------------------------
-Vinp     inp_c       0      1.3 ac 1
-Vinn     inn_c       0      1.3
+Vinp     inp_c       0      1.25 ac 1
+Vinn     inn_c       0      1.25
 Xcomp_c  vdd 0 vbn 0 inp_c inn_c outa_c outb_c out_c  comparator
 Xtrim_c  vdd 0 vbn outa_c outb_c ot0 ot1 ot2 ot3 ot4 offset_trim
 
@@ -71,7 +71,7 @@ Ibias_r  col_r       0      2u
 * which reads the attenuation slightly low and the clamp noise high.
 * Each half has its own quiet references, so the probe current reaches no
 * other circuit.
-Vvref_a  vref_a      0      1.3
+Vvref_a  vref_a      0      1.25
 Vramp_a  ramp_a      0      0.9
 Vcol_a   col_a       0      {vdark} ac 1
 Xclamp_a vdd 0 0 vref_a col_a ramp_a inp_a inn_a  clamp
@@ -80,7 +80,7 @@ Rhold_n  inn_a       vref_a 100G
 Xcomp_a  vdd 0 vbn high inp_a inn_a outa_a outb_a out_a  comparator
 Xtrim_a  vdd 0 vbn outa_a outb_a ot0 ot1 ot2 ot3 ot4 offset_trim
 
-Vvref_b  vref_b      0      1.3
+Vvref_b  vref_b      0      1.25
 Vramp_b  ramp_b      0      0.9
 Vcol_b   col_b       0      {vdark}
 Iprobe   0           probe  0 ac 0

@@ -22,7 +22,7 @@ Vdd      vdd         0      {vdd}
 Iref     vdd         iref   2u
 Vvrd     vrd_drive   0      0.65
 Rvrd     vrd_drive   vrd    100
-Vvref    vref_drive  0      1.3
+Vvref    vref_drive  0      1.25
 Rvref    vref_drive  vref   1k
 
 * ----------------------------------------------------------------------------
@@ -106,7 +106,7 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp park pd
 
 * The clamp is open while the logic is in reset, so the comparator inputs
 * start at vref, where the line's clamp puts them.
-.ic v(xcolumn.inp)=1.3 v(xcolumn.inn)=1.3
+.ic v(xcolumn.inp)=1.25 v(xcolumn.inn)=1.25
 
 * ----------------------------------------------------------------------------
 * Analysis and figures

@@ -25,7 +25,7 @@ vsupply  vdd     0       {{vdd}}
 iref     vdd     iref    2u
 vdrain   rdsrc   0       0.65
 rdrain   rdsrc   vrd     100
-vreference refsrc 0      1.3
+vreference refsrc 0      1.25
 rreference refsrc vref   1k
 
 * code pins through 1k, as driven by static registers

@@ -7,7 +7,7 @@ E {}
 T {clamp.sch   symmetric input clamp to vref} -300 -400 0 0 0.4 0.4 {}
 T {series caps 10 x 10 um, 200 fF, top plate c0 on the comparator side} -100 -330 0 0 0.2 0.2 {}
 T {gates: minimum 0.42/0.15 for low charge injection, identical in both halves} -100 -20 0 0 0.2 0.2 {}
-T {pfet carries vref = 1.3 V where the nfet is weak at 1.62 V} -100 0 0 0 0.2 0.2 {}
+T {pfet carries vref = 1.25 V where the nfet is weak at 1.62 V} -100 0 0 0 0.2 0.2 {}
 T {clamp_b inverter: pfet twice the nfet for equal edges} 500 -20 0 0 0.2 0.2 {}
 T {estimated wire loads, equal in both halves (10 fF bottom plate)} -100 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}

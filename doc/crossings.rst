@@ -67,9 +67,7 @@ schematics, and the convert bench runs the column logic in Icarus through
 d_cosim.
 
 The wall time of each bench, with the three crossings running side by side
-on a shared machine, is given in the following table. It was taken on the
-run before the park switch became an lvt device, whose circuit is otherwise
-the same.
+on a machine shared with other runs, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +78,15 @@ the same.
    * - linearity
      - 4 s
    * - decision
-     - 33 s
+     - 45 s
+   * - gain
+     - 57 s
    * - trim
-     - 39 s
+     - 54 s
    * - noise
      - 6 s
    * - convert
-     - 12.6 min
+     - 10.8 min
 
 3. Results
 ==========
@@ -131,15 +131,43 @@ The comparator's figures (decision bench) are given in the following table.
      - Status
    * - Decision delay at 5 mV overdrive (``delay_ns``)
      - at most 300 ns
-     - 111.9 ns
-     - 133.1 ns
-     - 195.4 ns
+     - 125.7 ns
+     - 143.8 ns
+     - 203.9 ns
      - met
    * - Ramp level at the trip point (``trip_v``)
      - none
-     - 0.3979 V
-     - 0.4003 V
-     - 0.4030 V
+     - 0.3997 V
+     - 0.4013 V
+     - 0.4031 V
+     - reported
+
+The clamp and comparator alone (gain bench) find the ramp's trip point for
+a dark line and for a column step of 0.21 V, and give the code error of
+that step against the ramp's 0.5 mV code. Their figures are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 14 14 14 12
+
+   * - Figure
+     - Limit
+     - ``ss_cold_low``
+     - ``ff_hot_low``
+     - ``ff_hot_high``
+     - Status
+   * - Code error of the 0.21 V step, signed (``error_signed_lsb``)
+     - none
+     - +3.88 LSB
+     - +0.62 LSB
+     - -0.73 LSB
+     - reported
+   * - Column step at the decision (``step_mv``)
+     - none
+     - 208.51 mV
+     - 208.91 mV
+     - 208.73 mV
      - reported
 
 The trim figures on nominal devices (trim bench) are given in the following
@@ -169,39 +197,39 @@ table. The offsets are referred to the ramp.
      - met
    * - Offset at code 16 (``offset_untrimmed_mv``)
      - none
-     - -3.451 mV
-     - -3.295 mV
-     - -0.471 mV
+     - -2.951 mV
+     - -2.740 mV
+     - -0.342 mV
      - reported
    * - Offset code (``offset_code``)
      - none
      - 19
      - 19
-     - 17
+     - 16
      - reported
    * - Offset after trim (``offset_trimmed_mv``)
      - at most 1 mV
-     - 0.465 mV
-     - 0.373 mV
-     - 0.439 mV
+     - 0.022 mV
+     - 0.184 mV
+     - 0.342 mV
      - met
    * - Step either side of code 16 (``step_at_zero_mv``)
      - 0.80 to 1.0 mV
-     - 0.955 mV
-     - 0.902 mV
-     - 0.880 mV
+     - 0.917 mV
+     - 0.899 mV
+     - 0.901 mV
      - met
    * - Probe step, codes 16 to 24 (``offset_step_mv``)
      - none
-     - 0.992 mV
-     - 0.965 mV
-     - 0.907 mV
+     - 0.969 mV
+     - 0.966 mV
+     - 0.914 mV
      - reported
    * - Simulations of the search (``runs``)
      - none
      - 8
      - 8
-     - 6
+     - 5
      - reported
 
 The noise figures, referred to the column line (noise bench), are given in
@@ -219,27 +247,27 @@ the following table.
      - Status
    * - Readout noise (``readout_uv``)
      - at most 600 uV
-     - 319.5 uV
-     - 369.7 uV
-     - 366.5 uV
+     - 324.4 uV
+     - 373.6 uV
+     - 367.4 uV
      - met
    * - Column line part (``column_uv``)
      - none
-     - 212.1 uV
-     - 272.3 uV
-     - 278.9 uV
+     - 222.8 uV
+     - 276.6 uV
+     - 279.9 uV
      - reported
    * - Clamp part (``clamp_uv``)
      - none
-     - 221.1 uV
-     - 228.8 uV
-     - 213.2 uV
+     - 220.9 uV
+     - 228.9 uV
+     - 213.3 uV
      - reported
    * - Comparator part (``comparator_uv``)
      - none
-     - 90.7 uV
-     - 101.1 uV
-     - 105.3 uV
+     - 82.5 uV
+     - 103.2 uV
+     - 105.7 uV
      - reported
    * - Pixel reset noise (``reset_uv``)
      - none
@@ -255,9 +283,9 @@ the following table.
      - reported
    * - Clamp attenuation (``attenuation``)
      - none
-     - 0.858
-     - 0.879
-     - 0.891
+     - 0.859
+     - 0.878
+     - 0.890
      - reported
 
 The figures of the whole column over its five lines (convert bench) are
@@ -275,33 +303,33 @@ given in the following table. Codes are in LSB of 0.5 mV at the ramp.
      - Status
    * - Code error of the mid-scale line (``code_error_lsb``)
      - at most 6 LSB
-     - 7.30 LSB
-     - 0.34 LSB
-     - 0.16 LSB
-     - missed at ``ss_cold_low``
+     - 4.00 LSB
+     - 1.29 LSB
+     - 1.25 LSB
+     - met
    * - Dark code, trim code 16 (``code_dark``)
      - none
      - 28
-     - 29
+     - 28
      - 23
      - reported
    * - Mid-scale code (``code_mid``)
      - none
-     - 450
-     - 436
      - 447
+     - 434
+     - 446
      - reported
    * - Dark code, trim code 14 (``code_dark_minus``)
      - 10 to 60
-     - 32
-     - 32
-     - 27
+     - 31
+     - 31
+     - 26
      - met
    * - Dark code, trim code 18 (``code_dark_plus``)
      - 10 to 60
      - 24
-     - 25
-     - 20
+     - 24
+     - 19
      - met
    * - Over-range code (``code_over``)
      - 1023
@@ -331,7 +359,7 @@ given in the following table. Codes are in LSB of 0.5 mV at the ramp.
        (``settle_uv``)
      - at most 100 uV
      - 1.3 uV
-     - 11.8 uV
+     - 11.9 uV
      - 14.5 uV
      - met
    * - Mid-scale column drift over the conversion (``hold_drift_lsb``)
@@ -343,27 +371,27 @@ given in the following table. Codes are in LSB of 0.5 mV at the ramp.
    * - Sink gate movement in the same microsecond (``sink_settle_uv``)
      - none
      - 0.4 uV
-     - 1.3 uV
+     - 1.2 uV
      - 2.7 uV
      - reported
    * - Supply current with the clamp closed (``clamp_current_ua``)
      - at most 12 uA
-     - 10.88 uA
-     - 11.12 uA
-     - 11.40 uA
+     - 10.86 uA
+     - 11.09 uA
+     - 11.37 uA
      - met
    * - Dark column shift from clamp opening to conversion start
        (``dark_shift_uv``)
      - none
-     - 67.4 uV
-     - 213.0 uV
-     - 231.3 uV
+     - 54.7 uV
+     - 212.6 uV
+     - 229.2 uV
      - reported
    * - Column step of the mid-scale line at the decision (``step_mid_mv``)
      - none
-     - 207.35 mV
-     - 203.67 mV
-     - 212.08 mV
+     - 207.50 mV
+     - 203.65 mV
+     - 212.13 mV
      - reported
    * - Ramp step (``ramp_step_mv``)
      - none
@@ -375,9 +403,8 @@ given in the following table. Codes are in LSB of 0.5 mV at the ramp.
 4. Misses
 =========
 
-Three rows miss at the crossings. The circuit was not changed for this
-record. The misses, with what the runs show of their cause, are listed in the
-following table.
+Two rows miss at the crossings. The misses, with what the runs show of their
+cause, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -400,16 +427,52 @@ following table.
      - ``ff_hot_low``, ``ff_hot_high``
      - 2.11 LSB, 2.13 LSB
      - The same reset device leaks into the photodiode at 70 C during the
-       conversion. The dark column also moves 219 and 232 uV between the
-       clamp opening and the start of conversion, against 78 uV at
+       conversion. The dark column also moves 213 and 229 uV between the
+       clamp opening and the start of conversion, against 55 uV at
        ``ss_cold_low``.
-   * - ``function_corners`` (at most 6 LSB)
-     - ``ss_cold_low``
+
+5. Repaired at the crossings
+============================
+
+The first run of this record, with the clamp reference at 1.3 V, read a
+code error of 7.30 LSB at ``ss_cold_low`` against 6 (dark to mid-scale code
+step 422 against a column step of 207.35 mV, 414.7 LSB). The gain bench
+was added to find its cause, and its figures are given in the following
+table. The probes at the trip point come from a copy of the gain deck that
+also reads outb, the tail and both gates there, run once at
+``ss_cold_low``. The 1.3 V and 1.2 V columns come from the same benches run
+on copies of the project that differ from this one only in the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at ``ss_cold_low``
+     - Reference 1.3 V
+     - Reference 1.25 V
+     - Reference 1.2 V
+   * - Gain bench code error of the 0.21 V step
+     - +5.53 LSB
+     - +3.88 LSB
+     - +2.24 LSB
+   * - Pair drain-source voltage at the dark line's trip (outb less tail)
+     - 0.136 V
+     - 0.195 V
+     - 0.259 V
+   * - Gate difference at the trip, dark to mid-scale line
+     - moves 2.40 mV
+     - moves 1.44 mV
+     - moves 0.28 mV
+   * - Convert bench code error of the mid-scale line
      - 7.30 LSB
-     - The code step from the dark to the mid-scale line (422) exceeds the
-       column step at the decision (207.35 mV, 414.7 LSB) by 1.8 %, a gain
-       difference between the column side and the ramp side of the clamp.
-       The ff crossings read 0.34 and 0.16 LSB, so the error follows the
-       slow process with the smaller clamp capacitors. The figure compares
-       integer codes, so it carries up to 1 LSB of quantisation. The cause
-       is not isolated yet, and the row stays in the pending list.
+     - 4.00 LSB
+     - 0.89 LSB
+
+The weakly inverted pair sits at the edge of saturation at a dark line's
+common mode with the reference at 1.3 V, so its trip point moves with the
+common mode, which falls with the signal. The clamp reference is now
+1.25 V (failure notes, section 1). The reference of 1.2 V gives the better
+crossing, but takes full scale to about 0.75 V at the inputs, below the
+plan's 0.8 V, and bent the offset against trim code at tt to a step 20.6 %
+off its mean, against 20 %. The three changes to the neutralisers tried
+before the cause was found are in the failure notes.

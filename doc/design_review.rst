@@ -232,8 +232,8 @@ the pixel and the trim array extracted, at the corner named.
        change of the offset, because a mismatch sample can leave almost no
        step where the largest bit turns (tests/test_trim.py). ``make trim-curve`` records the offset
        against every code on nominal devices (doc/records/trim_curve.csv,
-       generated). Its worst step lies 16.8, 8.0 and 18.0 % off the mean
-       step of 0.921, 0.902 and 0.989 mV, within the 20 % asked.
+       generated). Its worst step lies 18.6, 12.1 and 10.8 % off the mean
+       step of 0.925, 0.886 and 0.985 mV, within the 20 % asked.
    * - 6.2
      - A trimmed comparator rested at mid-rail under the clamp, and its
        output inverter drew 25.8 uA.
@@ -321,8 +321,12 @@ the pixel and the trim array extracted, at the corner named.
      - At the crossing ss 1.62 V 0 C with passives low, the code error of
        the mid-scale line reads 7.30 LSB against 6, and the reset leakage
        and column hold miss at both ff crossings.
-     - Not repaired. The code error is a gain difference of 1.8 % between
-       the column and ramp sides whose cause is not isolated, and the
-       leakage is the reset device's, as at ff_hot. All three stand in the
+     - The code error came from the input pair, which at a 1.3 V clamp
+       reference had 0.14 V of drain-source voltage at a dark line's trip
+       there, so its trip point moved with the common mode. The clamp
+       reference is 1.25 V (failure notes, section 1). The leakage is the
+       reset device's, as at ff_hot, and the two leakage rows stand in the
        pending list.
-     - ``make crossings`` (doc/crossings.rst).
+     - ``make crossings`` (doc/crossings.rst), whose gain bench gives the
+       code error of the clamp and comparator alone, and the convert bench
+       at every corner in the check.

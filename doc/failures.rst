@@ -156,6 +156,26 @@ with its cause and the fix taken.
      - A pixel held in reset drives the line while ``sel`` is low (the dark
        keeper in the column top). The sink's gate now moves 1.1 uV in the
        last microsecond before the clamp opens at ff_hot.
+   * - At the crossing ss 1.62 V 0 C with passives low, the mid-scale
+       line's code error read 7.30 LSB against 6 (``make crossings``).
+     - With the inputs clamped at 1.3 V, a dark line trips with outb at
+       0.80 V and the tail at 0.67 V, so the weakly inverted pair has 0.14 V
+       of drain-source voltage at 0 C, at the edge of saturation. Its trip
+       point then moves with the input common mode, which falls with the
+       signal: the gate difference at the trip moved 2.4 mV from the dark to
+       the mid-scale line (gain bench, 5.53 LSB there). Three changes to the
+       neutralisers were tried first, on the extracted comparator: without
+       them, with L 0.5 um and with L 1 um the crossing read 2.48, 2.42 and
+       2.32 LSB, but the offset at code 16 on nominal devices went to
+       -26.1 mV at tt and past the test window at ff_hot, to -24.5 mV at
+       ff_hot, and to -16.5 mV at ff_hot, beyond the 13 mV trim span.
+     - The clamp reference is 1.25 V. The pair keeps 0.20 V at the dark
+       line's trip, and the gate difference moves 1.44 mV from the dark to
+       the mid-scale line (gain bench, 3.88 LSB). The crossing's convert
+       bench reads 4.00 LSB. A reference of 1.2 V read 0.89 LSB there, but
+       took full scale to about 0.75 V, below the plan's 0.8 V input range,
+       and bent the trim curve at tt to a step 20.6 % off its mean at code
+       8, against 18.6 % at 1.25 V.
 
 2. Benches and logic
 ====================

@@ -26,11 +26,16 @@ current and references come from outside the column.
 The pixel resets hard to the reference `vrd` (0.65 V) through an lvt device
 with its gate at the supply, so the native follower never lifts the column to
 where the 1.8 V row select leaves triode. Both comparator inputs are coupled
-through matched 200 fF MIM capacitors and clamped to `vref` (1.3 V) together,
-so clamp charge, reference noise and attenuation appear on both inputs and
-cancel to first order. While `sel` is low between lines, a second pixel held
-in reset drives the line at its dark level, so the bias sink stays in
-saturation and its filtered gate is settled when the next line starts.
+through matched 200 fF MIM capacitors and clamped to `vref` (1.25 V)
+together, so clamp charge, reference noise and attenuation appear on both
+inputs and cancel to first order. The reference sits low enough that the
+input pair stays saturated at a dark line's common mode at 1.62 V and 0 C: at
+1.3 V the pair had 0.14 V of drain-source voltage at a dark line's trip
+there, at the edge of saturation, and its trip point moved with the common
+mode. At 1.25 V it has 0.20 V, and full scale still leaves the inputs near
+0.8 V. While `sel` is low between lines, a second pixel held in reset drives
+the line at its dark level, so the bias sink stays in saturation and its
+filtered gate is settled when the next line starts.
 
 ## 1. Results
 
@@ -92,10 +97,13 @@ extracted netlist as given in the following table.
 
 The comparator's own configuration loads it with the trim array's
 schematic, and the column's with the extracted array, whose wiring on outa
-and outb makes the column's figures the larger. A planted slip of the clamp
-capacitor (tests/faults/) fails the readout noise row, as the check's
-faults item shows. The records outside the check are the trim curve
-(doc/plots/trim_curve.png, worst step 16.8, 8.0 and 18.0 % off the mean at
+and outb makes the column's figures the larger. Two planted slips (tests/faults/) are
+caught by the check's faults item: the clamp capacitor entered 1 um long in
+its schematic fails the readout noise row, and the comparator's load row
+drawn D B A A B D in its layout script, which passes DRC and LVS because
+its end dummies then have every terminal on outb, fails the column's
+decision delay row at ff_hot. The records outside the check are the trim curve
+(doc/plots/trim_curve.png, worst step 18.6, 12.1 and 10.8 % off the mean at
 tt, ss_cold and ff_hot against 20 %) and the crossings (doc/crossings.rst).
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -127,7 +135,7 @@ that netlist. The following targets make records outside the check.
 |---|---|---|
 | `make trim-curve` | offset against every trim code at tt, ss_cold and ff_hot, nominal devices (doc/records/trim_curve.csv, doc/plots/trim_curve.png) | 5 minutes on 6 cores |
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
-| `make crossings` | shortest bench of each block at three corner crossings (doc/crossings.rst) | 13 minutes on 3 cores |
+| `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at three corner crossings (doc/crossings.rst) | 14 minutes on 3 cores |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
 
 The records run through records/column.toml, which includes the check's
@@ -143,7 +151,7 @@ The column top (`cells/column.spice`) has the following ports.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vrd | input | pixel reset drain, 0.65 V |
-| vref | input | clamp reference, 1.3 V |
+| vref | input | clamp reference, 1.25 V |
 | iref | input | 2 uA bias reference, sunk by the column |
 | ramp | input | shared ramp, 0.5 mV per count |
 | clk | input | 10 MHz converter clock |
@@ -206,7 +214,7 @@ are the only light, so they are driven from `strobe`.
 | cells/ | leaf schematics (xschem), column line and top (SPICE) |
 | rtl/ | column logic (SystemVerilog), synthesis script |
 | benches/ | ngspice testbenches and the co-simulation wrapper |
-| tuned_column/ | span, noise, trim, trim curve and power measurements, unit merging (Python) |
+| tuned_column/ | span, noise, trim, trim curve, gain and power measurements, unit merging (Python) |
 | layout/ | Magic scripts of the drawn blocks |
 | tools/ | writer of the logic's SPICE netlist, trim curve record and plot, layout pictures |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
