@@ -226,9 +226,9 @@ the pixel and the trim array extracted, at the corner named.
      - trim: ``offset_sigma_limit`` (at most 4 mV, 30 samples, every corner)
        and ``trim_step`` (0.80 to 1.0 mV at code 16). With the comparator
        drawn and extracted and the park switch an lvt device, the check's
-       run read an offset sigma of 3.57, 3.83 and 3.62 mV, a worst trimmed
-       offset of 0.60, 0.49 and 0.49 mV, and a step of 0.842, 0.868 and
-       0.913 mV at tt, ss_cold and ff_hot. The trim search walks to the sign
+       run read an offset sigma of 3.57, 3.66 and 3.62 mV, a worst trimmed
+       offset of 0.52, 0.51 and 0.57 mV, and a step of 0.840, 0.835 and
+       0.946 mV at tt, ss_cold and ff_hot. The trim search walks to the sign
        change of the offset, because a mismatch sample can leave almost no
        step where the largest bit turns (tests/test_trim.py). ``make trim-curve`` records the offset
        against every code on nominal devices (doc/records/trim_curve.csv,
@@ -239,8 +239,8 @@ the pixel and the trim array extracted, at the corner named.
        output inverter drew 25.8 uA.
      - The park gives the comparator a defined low state while the clamp is
        closed.
-     - convert: ``clamp_current`` (at most 12 uA). Measured 11.07 uA at tt,
-       10.87 uA at ss_cold and 11.40 uA at ff_hot.
+     - convert: ``clamp_current`` (at most 12 uA). Measured 11.04 uA at tt,
+       10.86 uA at ss_cold and 11.37 uA at ff_hot.
    * - 6.3
      - The column moved 0.28 mV in the last microsecond of the settle on a
        dark line, while the sink's gate recovered from a column that had
@@ -250,7 +250,7 @@ the pixel and the trim array extracted, at the corner named.
        between lines and the sink never leaves saturation.
      - convert: ``column_settled`` and the printed ``sink_settle_uv``, the
        sink gate's movement over the same microsecond. ``signoff sim
-       signoff/column.toml convert`` read 2.3 uV of column movement at tt
+       signoff/column.toml convert`` read 2.2 uV of column movement at tt
        and 12.6 uV at ff_hot against 100 uV, with the sink's gate moving
        1.1 uV at ff_hot. The 12.6 uV at ff_hot is the photodiode's own
        leakage drift, not the sink.
@@ -272,11 +272,11 @@ the pixel and the trim array extracted, at the corner named.
        clamp, and the trim bench puts a dark pixel and its column line on
        the column (0.708 V at tt). The convert bench starts the comparator
        inputs at vref with ``.ic``.
-     - decision: ``delay_ns`` 158, 106 and 205 ns at tt, ss_cold and
+     - decision: ``delay_ns`` 169, 121 and 214 ns at tt, ss_cold and
        ff_hot in the check's run, with the comparator and the trim array
        extracted. In the comparator's own configuration, with the trim
        array's schematic on outa and outb, the extracted comparator reads
-       93.9, 67.2 and 120.1 ns. trim at every corner.
+       100.9, 76.4 and 125.5 ns. trim at every corner.
    * - 6.6
      - The trim command stopped an ngspice run after 120 s.
      - The time-out was removed. The bench's own minutes in the
@@ -288,7 +288,7 @@ the pixel and the trim array extracted, at the corner named.
        the kit-cell logic alone over a window that holds the capture, as
        charge per clock. ``make power-whole`` runs the kit-cell logic over
        the whole conversion.
-     - power: ``power_uw`` 18.43 uW at tt (column 17.19 uW, logic 67.6 fC a
+     - power: ``power_uw`` 18.37 uW at tt (column 17.15 uW, logic 67.6 fC a
        clock or 1.22 uW). ``make power-whole`` gave 40.7 fC a clock over
        the 1029 clocks of the conversion. tests/test_power.py
    * - 6.8

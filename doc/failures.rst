@@ -172,7 +172,8 @@ with its cause and the fix taken.
      - The clamp reference is 1.25 V. The pair keeps 0.20 V at the dark
        line's trip, and the gate difference moves 1.44 mV from the dark to
        the mid-scale line (gain bench, 3.88 LSB). The crossing's convert
-       bench reads 4.00 LSB. A reference of 1.2 V read 0.89 LSB there, but
+       bench reads 4.00 LSB, and the check's run 2.51, 3.00 and 1.07 LSB at
+       tt, ss_cold and ff_hot. A reference of 1.2 V read 0.89 LSB there, but
        took full scale to about 0.75 V, below the plan's 0.8 V input range,
        and bent the trim curve at tt to a step 20.6 % off its mean at code
        8, against 18.6 % at 1.25 V.

@@ -40,23 +40,24 @@ filtered gate is settled when the next line starts.
 ## 1. Results
 
 The table below gives each row of the specification with its figure at each
-corner, from the `make check` run of `.ci/run` on a clean clone of this
-revision on 2026-12-24. The pixel, the offset trim array and the comparator
+corner, from the `make check` run of `.ci/run` on a clean clone of
+revision 6d20a03 on 2026-12-24, whose circuit and benches are those of this
+revision. The pixel, the offset trim array and the comparator
 are simulated as layouts extracted by Magic (capacitance only), and the
 column line, bias, clamp and kit cells as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Linear swing on the column | at least 0.3 V (0.4 V stretch) | 0.639 V | 0.562 V | 0.587 V | linearity |
-| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.605 mV | 0.491 mV | 0.490 mV | trim |
-| Comparator offset sigma before trim, 30 samples | reported, project row at most 4 mV | 3.57 mV | 3.83 mV | 3.62 mV | trim |
+| Comparator offset after trim, worst of 30 samples | at most 1 mV | 0.522 mV | 0.513 mV | 0.570 mV | trim |
+| Comparator offset sigma before trim, 30 samples | reported, project row at most 4 mV | 3.57 mV | 3.66 mV | 3.62 mV | trim |
 | Column bias error after trim, nominal | at most 5 % | 0.51 % | 0.56 % | 0.53 % | trim |
 | Column bias error after trim, worst of 30 samples | at most 5 % | 1.04 % | 1.28 % | 1.06 % | trim |
-| Decision delay at 5 mV overdrive, in the column | at most 300 ns | 158 ns | 106 ns | 205 ns | decision |
-| Readout noise, column-referred | at most 600 uV | 343 uV | 302 uV | 395 uV | noise |
+| Decision delay at 5 mV overdrive, in the column | at most 300 ns | 169 ns | 121 ns | 214 ns | decision |
+| Readout noise, column-referred | at most 600 uV | 345 uV | 305 uV | 397 uV | noise |
 | Pixel reset noise, column-referred | reported | 620 uV | 582 uV | 662 uV | noise |
 | Power during conversion | at most 40 uW | 18.4 uW | | | power |
-| Code error of a mid-scale line | at most 6 LSB | 1.61 LSB | 4.23 LSB | 0.98 LSB | convert |
+| Code error of a mid-scale line | at most 6 LSB | 2.51 LSB | 3.00 LSB | 1.07 LSB | convert |
 | Model swing against the transistors | at most 2 % | not built | | | model |
 | Logic bench, reset test, flow slack and violations | no failure, no negative slack | not built | | | logic, flow |
 
@@ -64,26 +65,27 @@ The offset is referred to the ramp, so it includes the clamp's attenuation
 at the comparator inputs. The noise is an estimate from .noise spectra and
 the sampled kT/C, because ngspice has no periodic noise analysis. The power
 is the column's supply over the whole conversion of one mid-scale line with
-the logic in d_cosim (17.19 uW, the 2 uA reference included), plus the
+the logic in d_cosim (17.15 uW, the 2 uA reference included), plus the
 logic as kit cells alone over 41 clocks that hold the capture (67.6 fC a
 clock, 1.22 uW at 10 MHz, and 0.01 uW for its clock pins). `make
 power-whole` ran the kit-cell logic over the whole conversion (1029 clocks)
-on the revision before the park switch became an lvt device, which leaves
-the logic unchanged. It gave 40.7 fC a clock (0.73 uW) and 17.94 uW in all,
+on the revision before the park switch became an lvt device and the clamp
+reference moved to 1.25 V, neither of which touches the logic. It gave
+40.7 fC a clock (0.73 uW), and 17.94 uW in all with that revision's column,
 so the window's figure is the higher of the two.
 
 The column's own rows, from the same run, are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Dark code, offset trim at 14 and 18 | 10 to 60 | 29, 22 | 30, 23 | 28, 21 |
+| Dark code, offset trim at 14 and 18 | 10 to 60 | 28, 21 | 30, 23 | 27, 20 |
 | Over-range line: code and `over` | 1023 and set | 1023, set | 1023, set | 1023, set |
 | Every line ends with `valid` | 5 of 5 | 5 | 5 | 5 |
-| Column movement in the last microsecond before the clamp opens | at most 100 uV | 2.3 uV | 2.1 uV | 12.6 uV |
+| Column movement in the last microsecond before the clamp opens | at most 100 uV | 2.2 uV | 2.1 uV | 12.6 uV |
 | Mid-scale column drift over the conversion | at most 1 LSB | 0.09 LSB | 0.07 LSB | 2.15 LSB (unmet) |
 | Reset off current at the floor of the window | at most 0.3 pA | 0.200 pA | 0.011 pA | 4.23 pA (unmet) |
-| Offset trim step at code 16 | 0.80 to 1.0 mV | 0.842 mV | 0.868 mV | 0.913 mV |
-| Supply current while the clamp is closed | at most 12 uA | 11.07 uA | 10.88 uA | 11.40 uA |
+| Offset trim step at code 16 | 0.80 to 1.0 mV | 0.840 mV | 0.835 mV | 0.946 mV |
+| Supply current while the clamp is closed | at most 12 uA | 11.04 uA | 10.86 uA | 11.37 uA |
 
 The drawn blocks are signed off in their own configurations, where each
 passes DRC in both decks, LVS and extraction, and meets its row on the
@@ -92,21 +94,21 @@ extracted netlist as given in the following table.
 | Block | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | pixel | 9.92 um2 | swing, at least 0.3 V | 0.639 V | 0.562 V | 0.587 V |
-| offset_trim | 703.7 um2 | trim span, at least 12 mV | 13.58 mV | 13.27 mV | 14.38 mV |
-| comparator | 1752.6 um2 | decision delay, at most 300 ns | 93.9 ns | 67.2 ns | 120.1 ns |
+| offset_trim | 703.7 um2 | trim span, at least 12 mV | 13.67 mV | 12.99 mV | 14.24 mV |
+| comparator | 1752.6 um2 | decision delay, at most 300 ns | 100.9 ns | 76.4 ns | 125.5 ns |
 
-The comparator's own configuration loads it with the trim array's
-schematic, and the column's with the extracted array, whose wiring on outa
-and outb makes the column's figures the larger. Two planted slips (tests/faults/) are
+The comparator's own configuration loads it with the trim array's schematic,
+and the column's with the extracted array, whose wiring on outa and outb
+makes the column's figures the larger. Two planted slips (tests/faults/) are
 caught by the check's faults item: the clamp capacitor entered 1 um long in
 its schematic fails the readout noise row, and the comparator's load row
-drawn D B A A B D in its layout script, which passes DRC and LVS because
-its end dummies then have every terminal on outb, fails the column's
-decision delay row at ff_hot. The records outside the check are the trim curve
-(doc/plots/trim_curve.png, worst step 18.6, 12.1 and 10.8 % off the mean at
-tt, ss_cold and ff_hot against 20 %) and the crossings (doc/crossings.rst).
-Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+drawn D B A A B D in its layout script, which passes DRC and LVS because its
+end dummies then have every terminal on outb, fails the column's decision
+delay row (330 ns at ff_hot). The records outside the check are the trim
+curve (doc/plots/trim_curve.png, worst step 18.6, 12.1 and 10.8 % off the
+mean at tt, ss_cold and ff_hot against 20 %) and the crossings
+(doc/crossings.rst). Rows that are not met, and parts that are not built
+yet, are listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
