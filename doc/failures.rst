@@ -287,3 +287,9 @@ in the following table.
      - The bench averages over the first 300 clocks of the conversion,
        which include the capture, and says so.
 
+   * - The gain bench's first run stopped with "vector dark is not
+       available" at every corner.
+     - The deck named its two lines with a string loop variable and
+       compared it in ``if``, which ngspice evaluates as vector names.
+     - The loop runs over the column steps 0 and 0.21 V and keeps a numeric
+       index, which picks the record names.
