@@ -27,6 +27,9 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 include rtl/logic.mk
+include doc/datasheet.mk
+include flow/flow.mk
+include model/model.mk
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -92,26 +92,16 @@ def icarus_cells(bench, tmp_path):
     return run(["vvp", "-n", str(image)], timeout=120)
 
 
-def test_reset_leaves_no_unknown_output(tmp_path):
-    result = icarus("tests/logic/column_logic_reset_tb.sv", tmp_path)
-    assert result.returncode == 0, result.stdout
-    assert "unknown_outputs 0" in result.stdout.splitlines()
-
-
 def test_line_sequence_and_capture(tmp_path):
     result = icarus("tests/logic/column_logic_tb.sv", tmp_path)
     assert result.returncode == 0, result.stdout
     assert "lines 11 failures 0" in result.stdout.splitlines()
 
 
-@pytest.mark.parametrize("bench, last_line", [
-    ("tests/logic/column_logic_reset_tb.sv", "unknown_outputs 0"),
-    ("tests/logic/column_logic_tb.sv", "lines 11 failures 0"),
-])
-def test_synthesised_netlist(bench, last_line, built, tmp_path):
-    result = icarus_cells(bench, tmp_path)
+def test_synthesised_netlist(built, tmp_path):
+    result = icarus_cells("tests/logic/column_logic_tb.sv", tmp_path)
     assert result.returncode == 0, result.stdout
-    assert last_line in result.stdout.splitlines()
+    assert "lines 11 failures 0" in result.stdout.splitlines()
 
 
 # ----------------------------------------------------------------------------

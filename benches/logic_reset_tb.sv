@@ -1,10 +1,10 @@
 // ============================================================================
-// column_logic_reset_tb.sv        unknown outputs after reset
+// logic_reset_tb.sv        unknown outputs after reset
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-module column_logic_reset_tb;
+module logic_reset_tb;
 
   logic       clk      = 1'b0;
   logic       rst_n    = 1'b1;
@@ -53,7 +53,7 @@ module column_logic_reset_tb;
     #100 start = 1'b1;
     #100 start = 1'b0;
     #108000;
-    $display("unknown_outputs %0d", unknown_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs != 0)
       $fatal(1, "outputs unknown after reset");
     $finish;

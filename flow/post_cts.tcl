@@ -1,0 +1,11 @@
+# ============================================================================
+# post_cts.tcl        port budgets and timing repair on the built tree
+# ============================================================================
+
+set ::clock_tree_built 1
+source $::env(COLUMN_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
