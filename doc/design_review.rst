@@ -61,15 +61,20 @@ The findings on a normal line read are listed in the following table.
        arms only after the synchronised output has been low inside
        conversion and latches the first rising edge.
      - convert: dark lines at trim codes on each side of zero offset;
-       ``tests/test_logic.py`` line with the comparator high at the start
+       ``tests/test_logic.py`` line with the comparator high at the start;
+       logic: the untrimmed dark line (trim 31), whose comparator is high
+       as the conversion starts, must end over-range, and the planted
+       ``arm_before_low`` slip reads code 1 there
    * - 1.5
      - Charge kicked back through the pair's gate-drain overlap onto the
        floating inn node moves the trip point by 1 to 3 mV, which a trim
        with the clamp closed never sees.
      - degrades margin, alike in every column
      - The trim measures the offset with the clamp released, through the
-       ramp path, as in a line read.
-     - trim
+       ramp path, as in a line read. The model carries the shift as a gain
+       term fitted at each corner.
+     - trim; model: ``trip_shift_pct``, 0.61, 0.73 and 0.05 % at tt,
+       ss_cold and ff_hot in the check run of e81c41d
 
 3. Limits and mode changes
 ==========================
@@ -94,7 +99,8 @@ following table.
      - Reset channel 0.5 um long. Budget of 1 % of the full-scale
        photocurrent at the window's floor at ff_hot.
      - linearity: ``reset_leak_pa`` at every corner; convert:
-       ``hold_drift_lsb``
+       ``hold_drift_lsb``; model: the reset device's off current fitted at
+       each corner
    * - 2.2
      - A 4/1 pair with a 2/1 lvt load gives about 9 mV offset sigma, so a
        sixth of the samples fall outside the trim span.
@@ -114,7 +120,8 @@ following table.
        register keeps an old value.
      - blocks correct codes for highlights
      - No edge by the end of conversion writes code 1023 and sets ``over``.
-     - convert, over-range line; ``tests/test_logic.py``
+     - convert, over-range line; ``tests/test_logic.py``; logic,
+       over-range line
    * - 2.5
      - The swing window started at vrd, before the 70 mV reset feedthrough,
        which left about 0.35 V at ss_cold.

@@ -293,3 +293,66 @@ in the following table.
        compared it in ``if``, which ngspice evaluates as vector names.
      - The loop runs over the column steps 0 and 0.21 V and keeps a numeric
        index, which picks the record names.
+
+3. Model and logic flow
+=======================
+
+Each failure met while the model, its bench and the logic's flow were
+brought up is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's first fit of the trip shift read a common-mode
+       gain of 0.118, and its comparator deck tripped at the ramp's step.
+     - The photodiode node is 6.16 fF on the extracted pixel, not the
+       bench's 5 fF, because the follower's gate and its wiring add about
+       1.2 fF. With 5 fF, a photocurrent moved the model's photodiode 23 %
+       further than the transistors'.
+     - The capacitance is fitted from a 100 pA pulse of 1 us on the pixel
+       deck, and a run that trips before the slow ramp fails.
+   * - The model's offset trim moved the dark code the wrong way (code 19
+       at trim 14 and 26 at trim 18, where the transistors read 28 and 21).
+     - The comparator model added the offset to the overdrive with the
+       wrong sign.
+     - Sign corrected. tests/test_model.py compares dark codes at offsets
+       of -2 and +2 mV, and the logic bench reads 30 and 23 at trim 14
+       and 18.
+   * - A trip exactly on a ramp step read one code off in the model's
+       test.
+     - The ramp's fall was summed clock by clock in floating point, so a
+       step edge depended on rounding.
+     - The ramp is computed from its step count, and the test's offsets
+       lie between steps.
+   * - The model's swing at ss_cold was 0.86 % off the transistors', and
+       1.24 % with a cubic term.
+     - The fit ran over the whole sweep, above the reset level too, where
+       the follower's transfer bends the other way.
+     - The fit runs below the reset level only: 0.26 % at ss_cold.
+   * - The routed logic drew 63.6 uW at the flow's default activity, 22.8
+       uW of it in the clock tree.
+     - The tree builder used clkbuf_16 for the few flip-flops of the logic
+       at 10 MHz.
+     - CTS_BUF_LIST holds clkbuf_2 and clkbuf_4 only: 6.89 uW at a
+       conversion's activity. clkbuf_1 and clkbuf_2 gave 6.38 uW but six
+       delay buffers, and a zero delay-buffer derate still left three, so
+       neither was taken.
+   * - openroad crashed (signal 11) in the corner script.
+     - sta::max_fanout_violation_count crashes this build of OpenROAD,
+       with or without set_max_fanout.
+     - The violators are counted from report_check_types instead.
+   * - Over 30 mismatch samples at tt, the model's swing missed the
+       transistors' by up to 2.55 %, and its bias step read -49.7 to
+       +17.4 mV a code, while the nominal run agreed to 0.09 %.
+     - The model was fitted on forced-photodiode pixels and compared with
+       the transient of another pixel in another deck, and each instance
+       carries its own mismatch draw. The bias step was taken between two
+       such pixels.
+     - One deck runs the transient on one pixel, then forces the
+       photodiode of the same devices and sweeps it at bias codes 8 and 9.
+       The swing error over the same 30 samples fell to 0.06 to 0.15 %,
+       and the bias step to -0.70 to -0.91 mV a code.

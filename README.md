@@ -41,10 +41,12 @@ filtered gate is settled when the next line starts.
 
 The table below gives each row of the specification with its figure at each
 corner, from the `make check` run of `.ci/run` on a clean clone of
-revision 6d20a03 on 2026-12-24, whose circuit and benches are those of this
-revision. The pixel, the offset trim array and the comparator
+revision e81c41d on 2026-12-25 with an empty HOME (exit 0, wall time
+1264 s on 8 cores). The pixel, the offset trim array and the comparator
 are simulated as layouts extracted by Magic (capacitance only), and the
-column line, bias, clamp and kit cells as schematics.
+column line, bias, clamp and kit cells as schematics. The model's rows
+compare the model, fitted at each corner, with the same netlists. The
+datasheet (doc/datasheet.rst) gives the same figures with their curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -58,8 +60,11 @@ column line, bias, clamp and kit cells as schematics.
 | Pixel reset noise, column-referred | reported | 620 uV | 582 uV | 662 uV | noise |
 | Power during conversion | at most 40 uW | 18.4 uW | | | power |
 | Code error of a mid-scale line | at most 6 LSB | 2.51 LSB | 3.00 LSB | 1.07 LSB | convert |
-| Model swing against the transistors | at most 2 % | not built | | | model |
-| Logic bench, reset test, flow slack and violations | no failure, no negative slack | not built | | | logic, flow |
+| Model swing against the transistors | at most 2 % | 0.08 % | 0.24 % | 0.14 % | model |
+| Failures of the logic bench around the model | none | 0 | | | logic |
+| Outputs unknown after reset | none | 0 | | | logic |
+| Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 28.37 ns, 0.265 ns | | | flow |
+| Routing and design-rule violations of the routed logic | none | 0 | | | flow |
 
 The offset is referred to the ramp, so it includes the clamp's attenuation
 at the comparator inputs. The noise is an estimate from .noise spectra and
@@ -74,6 +79,19 @@ reference moved to 1.25 V, neither of which touches the logic. It gave
 40.7 fC a clock (0.73 uW), and 17.94 uW in all with that revision's column,
 so the window's figure is the higher of the two.
 
+The logic's figures come from Icarus and from the stock OpenROAD flow, at
+no process corner of the column. The logic bench reads 17 lines on the RTL
+and 17 on the synthesised kit-cell netlist, and the reset test runs on
+both. The flow routes 244 cells (2541 um2 of cell area) and times them at
+ss 100 C 1.60 V with the kit's maximum RC and at ff -40 C 1.95 V with its
+minimum RC. Its power estimate at tt, with the activity of one conversion,
+is 6.90 uW, of which 5.70 uW is the clock tree that the flow builds. That
+is higher than the kit-cell figure of the power bench (1.22 uW), whose
+netlist has no clock tree and whose clock pins are driven by an ideal
+source. With the routed logic's figure in place of the kit cells', the
+column's power during conversion would be about 24 uW at tt, within the
+40 uW limit.
+
 The column's own rows, from the same run, are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -86,6 +104,7 @@ The column's own rows, from the same run, are given in the following table.
 | Reset off current at the floor of the window | at most 0.3 pA | 0.200 pA | 0.011 pA | 4.23 pA (unmet) |
 | Offset trim step at code 16 | 0.80 to 1.0 mV | 0.840 mV | 0.835 mV | 0.946 mV |
 | Supply current while the clamp is closed | at most 12 uA | 11.04 uA | 10.86 uA | 11.37 uA |
+| Trip point's shift with the column step, in the model's fit | at most 2 % | 0.61 % | 0.73 % | 0.05 % |
 
 The drawn blocks are signed off in their own configurations, where each
 passes DRC in both decks, LVS and extraction, and meets its row on the
@@ -99,22 +118,30 @@ extracted netlist as given in the following table.
 
 The comparator's own configuration loads it with the trim array's schematic,
 and the column's with the extracted array, whose wiring on outa and outb
-makes the column's figures the larger. Two planted slips (tests/faults/) are
-caught by the check's faults item: the clamp capacitor entered 1 um long in
-its schematic fails the readout noise row, and the comparator's load row
-drawn D B A A B D in its layout script, which passes DRC and LVS because its
-end dummies then have every terminal on outb, fails the column's decision
-delay row (330 ns at ff_hot). The records outside the check are the trim
-curve (doc/plots/trim_curve.png, worst step 18.6, 12.1 and 10.8 % off the
-mean at tt, ss_cold and ff_hot against 20 %) and the crossings
-(doc/crossings.rst). Rows that are not met, and parts that are not built
-yet, are listed in `signoff/pending`, which CI prints.
+makes the column's figures the larger. Four planted slips (tests/faults/)
+are caught by the check's faults item, as given in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| clamp_cap_length | the column side's clamp capacitor entered 1 um long in its schematic | readout noise, 785 to 1190 uV |
+| load_row_mirrored | the comparator's load row drawn D B A A B D, which passes DRC and LVS because the end dummies then have every terminal on outb | decision delay, 330 ns at ff_hot |
+| clamp_ramp_cap_length | the ramp side's clamp capacitor entered 8 um long, so the halves attenuate apart | the model's trip shift, 2.78 to 3.94 % |
+| arm_before_low | the capture armed as the conversion starts, before the synchronised comparator is seen low | logic bench, the untrimmed dark line reads code 1 on the RTL and on the kit cells |
+
+The records outside the check are the trim curve (doc/plots/trim_curve.png,
+worst step 18.6, 12.1 and 10.8 % off the mean at tt, ss_cold and ff_hot
+against 20 %), the model's transfer (doc/plots/transfer.png, INL within -2.65 to
++1.96 LSB at tt and ss_cold, and a 24 LSB bend at the top of the range at
+ff_hot from the reset device's leakage) and the crossings
+(doc/crossings.rst). Rows that are not met are listed in `signoff/pending`,
+which CI prints.
 
 ## 2. Use
 
 The build needs the sky130A PDK under `PDK_ROOT`, ngspice, xschem, Magic,
-netgen, Icarus Verilog, Yosys and Python 3 with the packages of
-`requirements.txt` (KLayout's Python module draws the layout pictures). The
+netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME`, KLayout and Python 3 with the packages of `requirements.txt`
+(KLayout's Python module draws the layout pictures). The
 sign-off command `signoff` must be installed as well: the project relies on
 it to run its benches at every corner and to judge each figure against the
 specification. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -139,11 +166,16 @@ that netlist. The following targets make records outside the check.
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
 | `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at three corner crossings (doc/crossings.rst) | 14 minutes on 3 cores |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
+| `make transfer` | the model over every code at tt, ss_cold and ff_hot, with DNL and INL, and the mid-scale code over 30 mismatch samples (doc/records/transfer.csv, transfer_summary.csv, code_spread.csv) | 11 minutes on 8 cores |
+| `make datasheet-records RUN="..."` | offset before and after trim over the 30 samples, and the noise contributions, from a finished check run (doc/records/offset_samples.csv, noise.csv) | seconds |
+| `make datasheet-plots` | the datasheet's curves from doc/records/ (doc/plots/transfer.png, offset_samples.png, noise.png) | seconds |
+| `make flow` | the column logic through the stock OpenROAD flow, as the check's flow bench runs it (build/flow/run) | 2.5 minutes on 2 cores |
 
 The records run through records/column.toml, which includes the check's
 configuration and stretches its time-outs, since they run past the bench
 minutes that bound the check. Their outputs in doc/ are generated by
-tools/trim_curve.py and tools/layout_png.py.
+tools/trim_curve.py, tools/transfer.py, tools/datasheet_records.py,
+tools/datasheet_plots.py and tools/layout_png.py.
 
 ## 3. Column ports
 
@@ -215,11 +247,13 @@ are the only light, so they are driven from `strobe`.
 |---|---|
 | cells/ | leaf schematics (xschem), column line and top (SPICE) |
 | rtl/ | column logic (SystemVerilog), synthesis script |
-| benches/ | ngspice testbenches and the co-simulation wrapper |
-| tuned_column/ | span, noise, trim, trim curve, gain and power measurements, unit merging (Python) |
+| benches/ | ngspice testbenches, the co-simulation wrapper, and the logic bench and reset test (SystemVerilog) |
+| model/ | real-number model of the column and the shared ramp generator (SystemVerilog), with its own testbenches |
+| flow/ | ORFS configuration, constraints and corner script of the column logic |
+| tuned_column/ | span, noise, trim, trim curve, gain, power, model, logic and flow benches, unit merging, datasheet records (Python) |
 | layout/ | Magic scripts of the drawn blocks |
-| tools/ | writer of the logic's SPICE netlist, trim curve record and plot, layout pictures |
+| tools/ | writer of the logic's SPICE netlist, trim curve, transfer and datasheet records and plots, layout pictures |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | records/ | configuration of the long records |
-| doc/ | design review record, failure notes, crossings record, plots and records |
+| doc/ | datasheet, design review record, failure notes, crossings record, plots and records |
