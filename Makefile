@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic layout merged convert check test signoff pending clean \
-        trim-curve power-whole layout-plots crossings
+        trim-curve power-whole layout-plots crossings schematic-rows
 
 all: netlists logic convert
 
@@ -97,6 +97,12 @@ crossings: netlists logic layout merged
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
 	exit $$status
+
+# every row of the check with every drawn block as its schematic, for the
+# side-by-side record of schematic and extracted figures; as long as the check
+schematic-rows: netlists logic
+	$(PYTHON) tools/schematic_config.py signoff/column.toml build/schematic/column.toml
+	signoff run build/schematic/column.toml --only spec
 
 # kit-cell logic over a whole conversion, about two hours on one core (9
 # minutes of it cover the 8.1 us window of the check's power bench)
