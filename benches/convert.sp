@@ -16,6 +16,15 @@ Whole column converting dark, mid-scale and over-range lines
 .param fullscale = 512m
 .param slope    = {0.5m/tclock}
 
+* The logic drops sel on the clock that ends the conversion, and the keeper
+* then pulls the column up, so the end of the drift is read two clocks
+* before that edge, at the clock phase of its start.
+.param conversion = 1024
+.param read_before = 2
+.csparam tclock = {tclock}
+.csparam tlast = {(conversion - read_before) * tclock}
+.csparam read_before = {read_before}
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -164,6 +173,7 @@ let valids = vector(5)
 let overs = vector(5)
 let steps = vector(5)
 let drifts = vector(5)
+let margins = vector(5)
 let settles = vector(5)
 let sinks = vector(5)
 let decided = vector(2)
@@ -181,6 +191,9 @@ while line <= 5
   let tearlier = topen - 1.02u
   let tafter = tstart + 1u
   let tread = tstop + 1u
+  let tlate = tstart + tlast
+  let tedge_from = tlate + tclock / 2
+  let tedge_to = tlate + (read_before + 1) * tclock
   let tsettle = topen - 1.5u
   meas tran iclamped avg i(vdd) from=$&tsettle to=$&tbefore
   let clamped[index] = abs(iclamped)
@@ -189,7 +202,13 @@ while line <= 5
   meas tran gopen find v(xcolumn.xbias.sink_gate) at=$&tbefore
   meas tran gearlier find v(xcolumn.xbias.sink_gate) at=$&tearlier
   meas tran vstart find v(xcolumn.col) at=$&tafter
-  meas tran vstop find v(xcolumn.col) at=$&tstop
+  meas tran vstop find v(xcolumn.col) at=$&tlate
+  let tedge = -1
+  meas tran tedge when v(convert)=$&half fall=1 from=$&tedge_from to=$&tedge_to
+  if tedge < 0
+    echo "error: convert does not fall within three clocks of the drift reading"
+    quit 1
+  end
   meas tran codeat find v(code) at=$&tread
   meas tran validat find v(valid_out) at=$&tread
   meas tran overat find v(over_out) at=$&tread
@@ -198,6 +217,7 @@ while line <= 5
   let overs[index] = overat / supply
   let steps[index] = vopen - vstart
   let drifts[index] = vstart - vstop
+  let margins[index] = (tedge - tlate) / tclock
   let settles[index] = vopen - vearlier
   let sinks[index] = gopen - gearlier
   if line <= 2
@@ -233,11 +253,13 @@ let settle_uv = vecmax(abs(settles)) * 1e6
 let sink_settle_uv = vecmax(abs(sinks)) * 1e6
 let dark_shift_uv = steps[0] * 1e6
 let hold_drift_lsb = abs(drifts[1]) / (ramp_step_mv / 1000)
+let drift_read_clocks = vecmin(margins)
 let clamp_current_ua = vecmax(clamped) * 1e6
 
 print code_dark code_mid code_over code_dark_minus code_dark_plus
 print valid_lines over_dark over_mid over_flag
 print ramp_step_mv step_mid_mv settle_uv sink_settle_uv dark_shift_uv hold_drift_lsb clamp_current_ua
+print drift_read_clocks
 print code_error_lsb
 .endc
 

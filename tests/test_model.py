@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tuned_column import model
+from tuned_column import deck, model
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -106,7 +106,7 @@ def test_check_deck_takes_models_and_cells_after_its_title(tmp_path):
 
 def test_decision_run_without_its_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "spice", lambda folder, name, text: "error: no fine trip point\n")
-    with pytest.raises(model.ModelError):
+    with pytest.raises(deck.DeckError, match="lacks delay_ns"):
         model.decision_delay_ns(tmp_path, {"HEADER": "h.spice", "NETLIST": "c.spice"})
 
 

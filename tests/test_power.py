@@ -4,7 +4,7 @@
 
 import pytest
 
-from tuned_column import power
+from tuned_column import deck, power
 
 COLUMN_OUTPUT = """
 convert_rise = 1.4653e-05
@@ -95,27 +95,27 @@ def test_code_out_of_mid_scale_fails():
 # ----------------------------------------------------------------------------
 def test_missing_figure_fails():
     text = COLUMN_OUTPUT.replace("column_uw = 1.0e+01\n", "")
-    with pytest.raises(power.PowerError, match="lacks column_uw"):
+    with pytest.raises(deck.DeckError, match="lacks column_uw"):
         power.figures(text, power.COLUMN_FIGURES, "column")
 
 
 def test_garbled_figure_fails():
     text = LOGIC_OUTPUT.replace("5.0e+01", "5.0e+0x")
-    with pytest.raises(power.PowerError, match="not a number"):
+    with pytest.raises(deck.DeckError, match="not a number"):
         power.figures(text, power.LOGIC_FIGURES, "logic")
+
+
+def test_failed_measure_fails_though_its_old_value_prints():
+    text = "meas tran column_current avg i(vdd) from=1e-05 to=2e-05 failed!\n" + COLUMN_OUTPUT
+    figures = ["convert_rise", "column_current"]
+    with pytest.raises(deck.DeckError, match="column_current failed"):
+        power.figures(text + "column_current = 3.0e-06\n", figures, "column")
 
 
 def test_infinite_figure_fails():
     text = LOGIC_OUTPUT.replace("5.0e+01", "inf")
-    with pytest.raises(power.PowerError, match="not finite"):
+    with pytest.raises(deck.DeckError, match="not finite"):
         power.figures(text, power.LOGIC_FIGURES, "logic")
-
-
-def test_unfilled_placeholder_fails(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title\n.include \"@HEADER@\"\n.include \"@CELLS@\"\n")
-    with pytest.raises(power.PowerError, match="unfilled"):
-        power.fill(template, {"HEADER": "h.spice"})
 
 
 def test_missing_environment_fails(monkeypatch, capsys):

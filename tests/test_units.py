@@ -2,9 +2,13 @@
 # test_units.py       merging of parallel unit devices
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from tuned_column import units
+
+CASES = Path(__file__).parent / "cases"
 
 UNIT = "sky130_fd_pr__nfet_01v8"
 
@@ -30,9 +34,25 @@ def test_two_hundred_units_become_one_device():
     assert removed == 199
     (line,) = devices(text)
     assert line.startswith("X0 tail vbn vss vss " + UNIT)
-    assert line.endswith(" m=200")
+    assert line.endswith(" mult=200 m=200")
     assert "w=0.42 l=4" in line
     assert "C0 tail vss 1.5e-15" in text
+
+
+def test_merged_bias_units_keep_their_mismatch_area(tmp_path):
+    # The kit draws threshold mismatch over sqrt(l w mult), so the merged tail
+    # must present the area of all its units and the pair's fingers none extra.
+    target = tmp_path / "merged.spice"
+    assert units.main([str(CASES / "units_bias.spice"), str(target)]) == 0
+    lines = {line.split()[0]: line for line in devices(target.read_text())}
+    assert set(lines) == {"X0", "X1", "X2", "X14", "XR1"}
+    for name, count in (("X2", 12), ("X14", 10)):
+        words = dict(word.split("=") for word in lines[name].split()[6:])
+        assert words["mult"] == words["m"] == str(count)
+        area = float(words["w"]) * float(words["l"]) * float(words["mult"])
+        assert area == pytest.approx(count * 0.42 * 4)
+    assert "mult" not in lines["X0"] and "mult" not in lines["X1"]
+    assert "mult" not in lines["XR1"]
 
 
 def test_either_orientation_merges_with_its_junctions_swapped():

@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tuned_column import noise, span
+from tuned_column import deck, noise, span
+from tuned_column.deck import environment, figures, fill, local_name, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PIXEL_DECK = ROOT / "benches" / "model_pixel.sp"
@@ -42,35 +42,14 @@ SWEEP_LINES = 4096
 # start of the comparator deck's slow ramp
 RAMP_START_S = 5.2e-6
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
-
-class ModelError(RuntimeError):
+class ModelError(deck.DeckError):
     """A run or record that the model can't use."""
 
 
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def figures(text, names, what):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if re.search(rf"^\s*{name}\b.*failed", text, re.MULTILINE | re.IGNORECASE):
-            raise ModelError(f"{what}: measure {name} failed")
-        if name not in found:
-            raise ModelError(f"{what}: ngspice output lacks {name}")
-        value = float(found[name])
-        if not math.isfinite(value):
-            raise ModelError(f"{what}: {name} is not finite")
-        values[name] = value
-    return values
-
-
 def read_sweep(path):
     """Photodiode sweep: level, column at codes 8 and 9, reset and pd current."""
     try:
@@ -275,25 +254,6 @@ def swing_of(path):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def fill(template, values):
-    text = Path(template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z0-9]+@", text):
-        raise ModelError(f"{Path(template).name}: a placeholder is left unfilled")
-    return text
-
-
-def spice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
-    return done.stdout
-
-
 def icarus(folder, name, sources, top, arguments):
     image = folder / f"{name}.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
@@ -309,27 +269,18 @@ def icarus(folder, name, sources, top, arguments):
     return done.stdout
 
 
-def local_name(folder, path, name):
-    """Name by which a deck in folder reads path, in lower case and relative."""
-    path = Path(path).resolve()
-    try:
-        relative = path.relative_to(folder.resolve())
-        if str(relative) == str(relative).lower():
-            return str(relative)
-    except ValueError:
-        pass
-    link = folder / name
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(path)
-    return name
+def deck_files(folder, header, netlist):
+    """Header and cells under the names by which the model's decks read them."""
+    return {"HEADER": local_name(folder, header, "model_header.spice"),
+            "NETLIST": local_name(folder, netlist, "model_cells.spice")}
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
+def pixel_deck(files):
+    return fill(PIXEL_DECK, files)
+
+
+def comparator_deck(files, code, light, drop):
+    return fill(COMPARATOR_DECK, {**files, **bits(code, 5), "LIGHT": light, "DROP": drop})
 
 
 def check_deck(template, files):
@@ -361,12 +312,10 @@ def bits(code, width):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def fit_blocks(folder, header, netlist, temperature):
-    files = {"HEADER": header, "NETLIST": netlist}
-
+def fit_blocks(folder, files, temperature):
     # pixel: reset level, transfer, photodiode current, and the swing that
     # the model is compared with, all on one draw of the devices
-    text = spice(folder, "model_pixel", fill(PIXEL_DECK, files))
+    text = spice(folder, "model_pixel", pixel_deck(files))
     reset = figures(text, ["pd_reset", "col_reset", "pd_pulse_start", "pd_pulse_end"], "model_pixel")
     capacitance = pd_capacitance(reset["pd_pulse_start"] - reset["pd_pulse_end"])
     level, column, column_next, _, pd_current = read_sweep(folder / "model_pixel.dat")
@@ -395,8 +344,8 @@ def fit_blocks(folder, header, netlist, temperature):
     names = ["ramp_clamped", "col_clamped", "inn_clamped", "ramp_pedestal", "inn_pedestal",
              "out_start", "trip_time", "ramp_trip", "col_trip"]
     for case, (code, light, step) in cases.items():
-        deck = fill(COMPARATOR_DECK, {**files, **bits(code, 5), "LIGHT": light, "DROP": step})
-        runs[case] = figures(spice(folder, f"model_comparator_{case}", deck), names, case)
+        text = spice(folder, f"model_comparator_{case}", comparator_deck(files, code, light, step))
+        runs[case] = figures(text, names, case)
     parameters["pixel_step_ns"] = 20.0
     parameters["vref_v"] = 1.25
     parameters.update(comparator_fit(runs["zero"], runs["below"], runs["above"], runs["common"]))
@@ -463,17 +412,13 @@ def main(argv=()):
         for tool in ("ngspice", "iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise ModelError(f"{tool} is not installed")
-        try:
-            temperature = float(environment("SIGNOFF_TEMP"))
-        except ValueError:
-            raise ModelError("SIGNOFF_TEMP is not a number") from None
+        temperature = deck.environment_number("SIGNOFF_TEMP")
         folder.mkdir(parents=True, exist_ok=True)
         mid_code = None
-        files = {"HEADER": local_name(folder, header, "model_header.spice"),
-                 "NETLIST": local_name(folder, netlist, "model_cells.spice")}
+        files = deck_files(folder, header, netlist)
 
         # transistors
-        parameters, worst = fit_blocks(folder, files["HEADER"], files["NETLIST"], temperature)
+        parameters, worst = fit_blocks(folder, files, temperature)
         transistor_swing = swing_of(folder / "model_linearity.dat")
 
         # model
@@ -485,7 +430,7 @@ def main(argv=()):
 
         if os.environ.get("TUNED_COLUMN_MODEL_RECORDS"):
             mid_code = records(folder, parameters, os.environ.get("SIGNOFF_SEED", ""))
-    except ModelError as error:
+    except deck.DeckError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 

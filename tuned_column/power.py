@@ -10,20 +10,18 @@ its clock-pin drive over that window are added to the column's power.
 """
 
 import argparse
-import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tuned_column import deck
+from tuned_column.deck import environment, figures
+
 ROOT = Path(__file__).resolve().parent.parent
 COLUMN_DECK = ROOT / "benches" / "power_column.sp"
 LOGIC_DECK = ROOT / "benches" / "power_logic.sp"
-COLUMN_TOP = ROOT / "cells" / "column.spice"
-COSIM = ROOT / "build" / "logic" / "column_logic_cosim.vvp"
-LOGIC_CELLS = ROOT / "build" / "logic" / "column_logic.spice"
+KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 CLOCK_HZ = 10e6
 CONVERT_RISE_S = 3.95e-6
@@ -33,36 +31,14 @@ CONVERSION_CLOCKS = 1024
 WINDOW = (20, "8.1u")
 WHOLE = (600, "106.9u")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-
-class PowerError(RuntimeError):
+class PowerError(deck.DeckError):
     pass
 
 
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def figures(text, names, what):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if name.lower() not in found:
-            raise PowerError(f"{what}: ngspice output lacks {name}")
-        try:
-            value = float(found[name.lower()])
-        except ValueError:
-            raise PowerError(f"{what}: {name} is not a number ({found[name.lower()]!r})") from None
-        if not math.isfinite(value):
-            raise PowerError(f"{what}: {name} is not finite")
-        values[name] = value
-    return values
-
-
 COLUMN_FIGURES = ["convert_rise", "convert_fall", "line_code", "line_valid", "column_uw"]
 LOGIC_FIGURES = ["convert_rise", "window_clocks", "captured", "over_at", "logic_charge_fc", "clock_uw"]
 
@@ -99,32 +75,33 @@ def total_uw(column, logic, vdd):
 
 
 # -----------------------------------------------------------------------------
-# Runs
+# Decks
 # -----------------------------------------------------------------------------
-def fill(template, values):
-    text = template.read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z]+@", text):
-        raise PowerError(f"{template.name}: a placeholder is left unfilled")
-    return text
+def project_files(root=ROOT):
+    """Files of the project that the two decks read."""
+    root = Path(root)
+    return {"COLUMN": root / "cells" / "column.spice",
+            "COSIM": root / "build" / "logic" / "column_logic_cosim.vvp",
+            "LOGIC": root / "build" / "logic" / "column_logic.spice"}
 
 
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise PowerError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
-    return done.stdout
+def compose(folder, header, netlist, kit_cells, fire, stop, root=ROOT):
+    """Texts of the column and logic decks, every file linked into folder.
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PowerError(f"{name} is not set")
-    return value
+    The Icarus image goes to d_cosim as ./NAME, as signoff links it, because
+    sim_args is lowercased with the rest of the deck.
+    """
+    files = project_files(root)
+    names = {"HEADER": deck.local_name(folder, header, "power_header.spice"),
+             "NETLIST": deck.local_name(folder, netlist, "power_cells.spice"),
+             "COLUMN": deck.local_name(folder, files["COLUMN"], "power_column_top.spice"),
+             "COSIM": "./" + deck.local_name(folder, files["COSIM"], "power_cosim.vvp"),
+             "CELLS": deck.local_name(folder, kit_cells, "power_kit_cells.spice"),
+             "LOGIC": deck.local_name(folder, files["LOGIC"], "power_logic_cells.spice")}
+    column = deck.fill(COLUMN_DECK, {key: names[key] for key in ("HEADER", "NETLIST", "COLUMN", "COSIM")})
+    logic = deck.fill(LOGIC_DECK, {"HEADER": names["HEADER"], "CELLS": names["CELLS"],
+                                   "LOGIC": names["LOGIC"], "FIRE": fire, "STOP": stop})
+    return column, logic
 
 
 def main(argv=()):
@@ -140,29 +117,23 @@ def main(argv=()):
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        kit_cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        for path in (header, netlist, COSIM, LOGIC_CELLS, kit_cells):
+        kit_cells = pdk / KIT_CELLS
+        for path in (header, netlist, *project_files().values(), kit_cells):
             if not path.is_file():
                 raise PowerError(f"{path} is missing")
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise PowerError("SIGNOFF_VDD is not a number") from None
+        vdd = deck.environment_number("SIGNOFF_VDD")
         folder.mkdir(parents=True, exist_ok=True)
 
-        column_text = fill(COLUMN_DECK, {"HEADER": header, "NETLIST": netlist,
-                                         "COLUMN": COLUMN_TOP, "COSIM": COSIM})
-        logic_text = fill(LOGIC_DECK, {"HEADER": header, "CELLS": kit_cells, "LOGIC": LOGIC_CELLS,
-                                       "FIRE": fire, "STOP": stop})
+        column_text, logic_text = compose(folder, header, netlist, kit_cells, fire, stop)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            column_job = pool.submit(run, folder, "power_column", column_text)
-            logic_job = pool.submit(run, folder, "power_logic", logic_text)
+            column_job = pool.submit(deck.spice, folder, "power_column", column_text)
+            logic_job = pool.submit(deck.spice, folder, "power_logic", logic_text)
             column = figures(column_job.result(), COLUMN_FIGURES, "column")
             logic = figures(logic_job.result(), LOGIC_FIGURES, "logic")
         check_column(column)
         check_logic(logic, fire)
         power_uw, logic_uw = total_uw(column, logic, vdd)
-    except PowerError as error:
+    except deck.DeckError as error:
         print(f"power failed: {error}", file=sys.stderr)
         return 1
 

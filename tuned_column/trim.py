@@ -6,10 +6,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from tuned_column import deck
+from tuned_column.deck import environment
 
 # -----------------------------------------------------------------------------
 # Trim ranges
@@ -27,7 +29,7 @@ OFFSET_PROBE = 24
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim_column.sp"
 
 
-class TrimError(RuntimeError):
+class TrimError(deck.DeckError):
     pass
 
 
@@ -158,13 +160,16 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def write_deck(folder, header, netlist, bias, offset):
-    text = DECK.read_text()
-    levels = {f"bt{i}": b for i, b in enumerate(bits(bias, 4))}
-    levels.update({f"ot{i}": b for i, b in enumerate(bits(offset, 5))})
-    deck = folder / f"trim_b{bias:02d}_o{offset:02d}.sp"
-    deck.write_text(text.format(header=header, netlist=netlist, **levels))
-    return deck
+def trim_deck(header, netlist, bias, offset):
+    levels = {f"BT{i}": b for i, b in enumerate(bits(bias, 4))}
+    levels.update({f"OT{i}": b for i, b in enumerate(bits(offset, 5))})
+    return deck.fill(DECK, {"HEADER": header, "NETLIST": netlist, **levels})
+
+
+def linked(folder, header, netlist):
+    """Header and cells under the names by which the trim decks read them."""
+    return (deck.local_name(folder, header, "trim_header.spice"),
+            deck.local_name(folder, netlist, "trim_cells.spice"))
 
 
 MEASURES = ["column_a", "column_v", "ramp_clamped", "out_start", "ramp_trip"]
@@ -183,13 +188,9 @@ class Sample:
         key = (bias, offset)
         if key in self.runs:
             return self.runs[key]
-        deck = write_deck(self.folder, self.header, self.netlist, bias, offset)
-        log = deck.with_suffix(".log")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise TrimError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")
-        figures = self.read(done.stdout, deck.name)
+        name = f"trim_b{bias:02d}_o{offset:02d}"
+        text = deck.spice(self.folder, name, trim_deck(self.header, self.netlist, bias, offset))
+        figures = self.read(text, f"{name}.sp")
         self.runs[key] = figures
         return figures
 
@@ -229,13 +230,6 @@ def parse_delvto(text):
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
 def step_at_zero(measure_offset):
     """Mean offset step either side of code 16, where the largest bit turns."""
     below = checked(measure_offset(OFFSET_ZERO - 1), f"offset at trim code {OFFSET_ZERO - 1}")
@@ -284,7 +278,7 @@ def main(argv=()):
                 raise TrimError(f"{path} is missing")
         vdd = checked(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
         folder.mkdir(parents=True, exist_ok=True)
-        sample = Sample(folder, str(Path(header).resolve()), str(Path(netlist).resolve()), vdd)
+        sample = Sample(folder, *linked(folder, header, netlist), vdd)
 
         bias = choose_bias(lambda code: sample.run(code, OFFSET_ZERO)["column_a"])
         measure = lambda code: sample.offset_mv(bias.code, code)  # noqa: E731
@@ -305,7 +299,7 @@ def main(argv=()):
         if request:
             codes = curve_codes(request)
             curve(measure, folder / f"curve_{codes[0]:02d}_{codes[-1]:02d}.csv", codes)
-    except TrimError as error:
+    except deck.DeckError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 

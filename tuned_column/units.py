@@ -5,6 +5,9 @@
 second-stage sink are 300 units of 0.42/4 um, which slows every transient of
 the column several times over, so units that share all four nets, model and
 size become one device with m, their junction areas averaged.
+The merged device carries mult as well as m, as xschem writes it, because the
+kit scales threshold mismatch by 1/sqrt(l*w*mult) and with m alone would draw
+N units at one unit's sigma.
 Groups of fewer than MINIMUM units stay apart, because the pair's and the
 load's fingers each need their own mismatch draw, as the single device of
 their whole width has in the schematic, while m shares one draw.
@@ -92,7 +95,7 @@ def merge(text):
         junctions = " ".join(
             f"{junction}={sum(member[2][junction] for member in members) / count:.6g}"
             for junction in JUNCTIONS)
-        replaced[first_index] = f"{name} {' '.join(nets)} {model} {junctions} {sizes} m={count}"
+        replaced[first_index] = f"{name} {' '.join(nets)} {model} {junctions} {sizes} mult={count} m={count}"
         dropped.update(member[0] for member in members[1:])
 
     out = [replaced.get(index, line) for index, line in enumerate(lines) if index not in dropped]
