@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic layout merged convert check test signoff pending clean \
-        trim-curve power-whole layout-plots crossings schematic-rows
+        trim-curve trim-load power-whole layout-plots crossings schematic-rows
 
 all: netlists logic convert
 
@@ -84,6 +84,16 @@ trim-curve: netlists logic layout merged
 	    --samples 0 -j 1 --out build/trim_curve/$$corner/$$part > build/trim_curve_$${corner}_$$part.log 2>&1 & \
 	done; done; wait
 	$(PYTHON) tools/trim_curve.py build/trim_curve doc/records/trim_curve.csv doc/plots/trim_curve.png
+
+TRIM_LOAD_CODES := $(shell seq -s, 0 31)
+
+# outb load and decision delay at every trim code at one corner, two codes
+# at a time
+trim-load: netlists logic layout merged
+	@rm -rf build/trim_load
+	signoff sim records/trim_load.toml trim_load --corner $(CORNER) --at code=$(TRIM_LOAD_CODES) \
+	  -j 2 --out build/trim_load > build/trim_load.log 2>&1 || { tail -5 build/trim_load.log; exit 1; }
+	$(PYTHON) -m tuned_column.load build/trim_load/spec/trim_load doc/records/trim_load.csv --corner $(CORNER)
 
 # shortest bench of each block at the crossings, one core per crossing
 CROSSINGS        := ss_cold_low,ff_hot_low,ff_hot_high

@@ -6,8 +6,8 @@ S {}
 E {}
 T {offset_trim.sch   5-bit offset-binary current steering trim} -520 -420 0 0 0.4 0.4 {}
 T {units: 0.42/7 from the 0.42/4 reference, about 12 nA; at L = 7 the rise of the unit current with temperature follows the pair's falling gm, so the step holds 0.90 to 0.96 mV over corners} -20 60 0 0 0.2 0.2 {}
-T {switches: minimum size, the unit stays saturated below them} -20 -240 0 0 0.2 0.2 {}
-T {fixed unit into outb: code 16 steers 16 units each way} 1580 -80 0 0 0.2 0.2 {}
+T {switches: minimum size, the unit stays saturated below them; each side joins one summing node} -20 -240 0 0 0.2 0.2 {}
+T {fixed unit into sum_b: code 16 steers 16 units each way, and MCB never runs dry} 1580 -80 0 0 0.2 0.2 {}
 T {select inverters: minimum size, static pins} -20 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0 L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=unit0}
@@ -15,12 +15,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MA0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=outa}
+C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=sum_a}
 C {lab_pin.sym} -20 -160 0 0 {name=l6 lab=ot0}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=unit0}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -160 0 0 {name=MB0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 170 -190 0 1 {name=l9 lab=outb}
+C {lab_pin.sym} 170 -190 0 1 {name=l9 lab=sum_b}
 C {lab_pin.sym} 130 -160 0 0 {name=l10 lab=ot0_b}
 C {lab_pin.sym} 170 -130 0 1 {name=l11 lab=unit0}
 C {lab_pin.sym} 170 -160 0 1 {name=l12 lab=vss}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MA1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -190 0 1 {name=l25 lab=outa}
+C {lab_pin.sym} 320 -190 0 1 {name=l25 lab=sum_a}
 C {lab_pin.sym} 280 -160 0 0 {name=l26 lab=ot1}
 C {lab_pin.sym} 320 -130 0 1 {name=l27 lab=unit1}
 C {lab_pin.sym} 320 -160 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -160 0 0 {name=MB1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 -190 0 1 {name=l29 lab=outb}
+C {lab_pin.sym} 470 -190 0 1 {name=l29 lab=sum_b}
 C {lab_pin.sym} 430 -160 0 0 {name=l30 lab=ot1_b}
 C {lab_pin.sym} 470 -130 0 1 {name=l31 lab=unit1}
 C {lab_pin.sym} 470 -160 0 1 {name=l32 lab=vss}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MA2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -190 0 1 {name=l45 lab=outa}
+C {lab_pin.sym} 620 -190 0 1 {name=l45 lab=sum_a}
 C {lab_pin.sym} 580 -160 0 0 {name=l46 lab=ot2}
 C {lab_pin.sym} 620 -130 0 1 {name=l47 lab=unit2}
 C {lab_pin.sym} 620 -160 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -160 0 0 {name=MB2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 -190 0 1 {name=l49 lab=outb}
+C {lab_pin.sym} 770 -190 0 1 {name=l49 lab=sum_b}
 C {lab_pin.sym} 730 -160 0 0 {name=l50 lab=ot2_b}
 C {lab_pin.sym} 770 -130 0 1 {name=l51 lab=unit2}
 C {lab_pin.sym} 770 -160 0 1 {name=l52 lab=vss}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 880 0 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -160 0 0 {name=MA3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -190 0 1 {name=l65 lab=outa}
+C {lab_pin.sym} 920 -190 0 1 {name=l65 lab=sum_a}
 C {lab_pin.sym} 880 -160 0 0 {name=l66 lab=ot3}
 C {lab_pin.sym} 920 -130 0 1 {name=l67 lab=unit3}
 C {lab_pin.sym} 920 -160 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -160 0 0 {name=MB3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1070 -190 0 1 {name=l69 lab=outb}
+C {lab_pin.sym} 1070 -190 0 1 {name=l69 lab=sum_b}
 C {lab_pin.sym} 1030 -160 0 0 {name=l70 lab=ot3_b}
 C {lab_pin.sym} 1070 -130 0 1 {name=l71 lab=unit3}
 C {lab_pin.sym} 1070 -160 0 1 {name=l72 lab=vss}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=MA4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -190 0 1 {name=l85 lab=outa}
+C {lab_pin.sym} 1220 -190 0 1 {name=l85 lab=sum_a}
 C {lab_pin.sym} 1180 -160 0 0 {name=l86 lab=ot4}
 C {lab_pin.sym} 1220 -130 0 1 {name=l87 lab=unit4}
 C {lab_pin.sym} 1220 -160 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -160 0 0 {name=MB4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 -190 0 1 {name=l89 lab=outb}
+C {lab_pin.sym} 1370 -190 0 1 {name=l89 lab=sum_b}
 C {lab_pin.sym} 1330 -160 0 0 {name=l90 lab=ot4_b}
 C {lab_pin.sym} 1370 -130 0 1 {name=l91 lab=unit4}
 C {lab_pin.sym} 1370 -160 0 1 {name=l92 lab=vss}
@@ -135,10 +135,21 @@ C {lab_pin.sym} 1180 330 0 0 {name=l98 lab=ot4}
 C {lab_pin.sym} 1220 360 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1220 330 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MUF L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l101 lab=outb}
+C {lab_pin.sym} 1620 -30 0 1 {name=l101 lab=sum_b}
 C {lab_pin.sym} 1580 0 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 1620 30 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l104 lab=vss}
+T {common gates: lvt 0.42/1 with the gate on outa. sum_a and sum_b sit one VGS below outa, so outb sees one small drain and not the unit nodes of the code; at the trip outb equals outa and MCB's VDS equals its VGS, so it stays saturated. Minimum width keeps the drain small, lvt keeps the units saturated at sf 1.62 V 0 C} 500 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -330 0 0 {name=MCA L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -360 0 1 {name=l105 lab=outa}
+C {lab_pin.sym} 580 -330 0 0 {name=l106 lab=outa}
+C {lab_pin.sym} 620 -300 0 1 {name=l107 lab=sum_a}
+C {lab_pin.sym} 620 -330 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -330 0 0 {name=MCB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -360 0 1 {name=l109 lab=outb}
+C {lab_pin.sym} 880 -330 0 0 {name=l110 lab=outa}
+C {lab_pin.sym} 920 -300 0 1 {name=l111 lab=sum_b}
+C {lab_pin.sym} 920 -330 0 1 {name=l112 lab=vss}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -240 0 0 {name=p3 lab=vbn}

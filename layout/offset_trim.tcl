@@ -30,14 +30,19 @@ proc pin {name layer index x0 y0 x1 y1} {
 # ----------------------------------------------------------------------------
 # The 0.42/7 units stand in one row of 35 slots, slot 0 at x = 0. Bit k owns
 # 2^k slots in mirror pairs and bit 0 owns slot 0, so every bit is centred on
-# slot 0. F is the fixed unit into outb. D is a dummy with drain, gate and
-# source on vss, and the one at slot -16 mirrors F.
+# slot 0. F is the fixed unit into sum_b. D is a dummy with drain, gate and
+# source on vss, and the one at slot -16 mirrors F. The switches of each
+# side join one summing rail, which reaches its output through a common-gate
+# device (MCA, MCB) at cg_x, cg_y above the rail's inner end.
 #        -17                -8               0              +8               +17
 set slots {D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 F D}
 
 set pitch 1.2
 set edge  21.6
 set row   13.0
+
+set cg_x  12.0
+set cg_y  14.3
 
 proc bus_y      {bit} { expr {7.7 + 0.5 * (4 - $bit)} }
 proc gate_y     {bit} { expr {10.3 + 0.5 * $bit} }
@@ -124,19 +129,64 @@ for {set bit 0} {$bit < 5} {incr bit} {
     steer  [switch_x $bit]  1 $bit
 }
 
-# output rails
-set near [expr {[switch_x 0] - 0.2}]
+# summing rails, from the common-gate sources to the outer switches
+set near [expr {$cg_x + 0.515}]
 set far  [expr {16 * $pitch + 0.13}]
 rect m1 -$far $row+0.47 -$near $row+0.70
 rect m1  $near $row+0.47 $far $row+0.70
-pin outa m1 4 -$far $row+0.47 -$near $row+0.70
-pin outb m1 5  $near $row+0.47 $far $row+0.70
+place -$far $row+0.47 -$near $row+0.70
+label sum_a c m1
+place $near $row+0.47 $far $row+0.70
+label sum_b c m1
 
-# The fixed unit drains straight into outb. An open stub of the same length
-# hangs from outa over the mirror dummy, so both outputs carry equal wire.
+# The fixed unit drains straight into sum_b. An open stub of the same length
+# hangs from sum_a over the mirror dummy, so both rails carry equal wire.
 rect m1    16*$pitch-0.13  7.0  $far            $row+0.70
 rect m1   -$far            7.0  -16*$pitch+0.13 $row+0.70
 rect mcon  16*$pitch-0.085 7.06 16*$pitch+0.085 7.23
+
+# ----------------------------------------------------------------------------
+# Common-gate devices
+# ----------------------------------------------------------------------------
+# MCA (outa side, diode) stands left of the centre and MCB (outb side) is its
+# mirror image. Each source faces its summing rail, and outa crosses to
+# MCB's gate in m2 above the n-well, away from outb.
+proc common_gate {side} {
+    set xc   [expr {$::cg_x * $side}]
+    set y    $::cg_y
+    set out  [expr {$xc - 0.645 * $side}]
+    set sum  [expr {$xc + 0.645 * $side}]
+    rect ndiff   $xc-0.79 $y       $xc+0.79 $y+0.42
+    rect poly    $xc-0.5  $y-0.13  $xc+0.5  $y+1.15
+    rect nfetlvt $xc-0.5  $y       $xc+0.5  $y+0.42
+    foreach x [list $out $sum] {
+        rect li   $x-0.085 $y+0.04 $x+0.085 $y+0.38
+        rect ndc  $x-0.085 $y+0.125 $x+0.085 $y+0.295
+        rect mcon $x-0.085 $y+0.125 $x+0.085 $y+0.295
+        rect m1   $x-0.13  $y      $x+0.13  $y+0.42
+    }
+    rect m1   $sum-0.13 $::row+0.47 $sum+0.13 $y+0.42
+
+    # gate contact and the outa crossing
+    set pad [expr {$y + 0.90}]
+    rect pc   $xc-0.085 $pad-0.085 $xc+0.085 $pad+0.085
+    rect li   $xc-0.085 $pad-0.165 $xc+0.085 $pad+0.165
+    rect mcon $xc-0.085 $pad-0.085 $xc+0.085 $pad+0.085
+    rect m1   $xc-0.13  $pad-0.16  $xc+0.13  $pad+0.16
+    rect m2c  $xc-0.13  $pad-0.13  $xc+0.13  $pad+0.13
+}
+
+common_gate -1
+common_gate  1
+set pad [expr {$cg_y + 0.90}]
+rect m2 -$cg_x-0.13 $pad-0.16 $cg_x+0.13 $pad+0.16
+pin outa m2 4 -1 $pad-0.16 1 $pad+0.16
+
+# MCA's drain joins its gate, MCB's drain leads out to the outb pin
+rect m1 -$cg_x+0.515 $cg_y+0.42 -$cg_x+0.775 $pad+0.16
+rect m1 -$cg_x-0.13  $pad-0.16  -$cg_x+0.775 $pad+0.16
+rect m1  $cg_x-1.6   $cg_y      $cg_x-0.515  $cg_y+0.26
+pin outb m1 5 $cg_x-1.6 $cg_y $cg_x-1.0 $cg_y+0.26
 
 # ----------------------------------------------------------------------------
 # Select inverters
