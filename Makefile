@@ -96,7 +96,7 @@ trim-load: netlists logic layout merged
 	$(PYTHON) -m tuned_column.load build/trim_load/spec/trim_load doc/records/trim_load.csv --corner $(CORNER)
 
 # shortest bench of each block at the crossings, one core per crossing
-CROSSINGS        := ss_cold_low,ff_hot_low,ff_hot_high
+CROSSINGS        := ss_cold_low,sf_cold_low,ff_hot_low,ff_hot_high
 CROSSING_BENCHES := linearity decision gain trim noise convert
 
 crossings: netlists logic layout merged

@@ -11,6 +11,12 @@ Clamp gain from the column to the ramp through the comparator
 * ramp trip point is found, coarse and then fine, for a dark line and for a
 * mid-scale line of 0.21 V, and the post-processor refers the difference of
 * the two trip points less the column step to the ramp's 0.5 mV code.
+*
+* A full-scale line of 0.45 V gives the gate difference at the trip at the
+* bottom of the input range, and dark lines at trim codes 0 and 31 give the
+* pair's drain-source voltages at the top of the range, where they are
+* smallest. Code 31 moves the trip above the pedestal, so its coarse ramp
+* starts 30 mV higher.
 .param ramp0    = 0.9
 .param pedestal = 10m
 .param signal   = 0
@@ -21,9 +27,10 @@ Clamp gain from the column to the ramp through the comparator
 .param tend     = 36u
 .param level    = {ramp0 + pedestal}
 .param slope    = 25k
+.param code     = 16
 
 * ---------------------------------------------------------------------------
-* Supply, bias and trim at code 16
+* Supply, bias and trim, code 16 unless a line sets it
 * ---------------------------------------------------------------------------
 vsupply  vdd      0      {vdd}
 iref     vdd      iref   2u
@@ -34,12 +41,16 @@ rbt3     bt3src   bt3    1k
 rbt0     bt0      0      1k
 rbt1     bt1      0      1k
 rbt2     bt2      0      1k
-vot4     ot4src   0      {vdd}
+vot0     ot0src   0      {vdd*(floor(code/1)-2*floor(code/2))}
+vot1     ot1src   0      {vdd*(floor(code/2)-2*floor(code/4))}
+vot2     ot2src   0      {vdd*(floor(code/4)-2*floor(code/8))}
+vot3     ot3src   0      {vdd*(floor(code/8)-2*floor(code/16))}
+vot4     ot4src   0      {vdd*floor(code/16)}
+rot0     ot0src   ot0    1k
+rot1     ot1src   ot1    1k
+rot2     ot2src   ot2    1k
+rot3     ot3src   ot3    1k
 rot4     ot4src   ot4    1k
-rot0     ot0      0      1k
-rot1     ot1      0      1k
-rot2     ot2      0      1k
-rot3     ot3      0      1k
 
 * ---------------------------------------------------------------------------
 * Column, clamp and park
@@ -69,14 +80,34 @@ xflop    clk out 0 0 vdd vdd q                              sky130_fd_sc_hd__dfx
 
 .control
 set num_threads=1
-save v(out) v(ramp) v(col) v(vdd)
-echo "* gain.sp: ramp trip points and column levels" > gain.dat
+save v(out) v(ramp) v(col) v(vdd) v(inp) v(inn) v(outa) v(outb) v(xcomp.tail)
+echo "* gain.sp: ramp trip points, column levels, gate differences and pair drain-source voltages" > gain.dat
 
-* the dark line first, then the mid-scale one
+* dark and mid-scale lines, a full-scale line, then dark lines at the end codes
 let index = 0
-foreach step 0 0.21
-  alterparam signal = $step
-  alterparam level = 0.91
+foreach line dark mid full dark_code0 dark_code31
+  let step = 0
+  let trimcode = 16
+  let coarse = 0.91
+  if index = 1
+    let step = 0.21
+  end
+  if index = 2
+    let step = 0.45
+  end
+  if index = 3
+    let trimcode = 0
+  end
+  if index = 4
+    let trimcode = 31
+    let coarse = 0.94
+  end
+  set stepv = "$&step"
+  set codev = "$&trimcode"
+  set coarsev = "$&coarse"
+  alterparam signal = $stepv
+  alterparam code = $codev
+  alterparam level = $coarsev
   alterparam slope = 25k
   reset
 
@@ -86,7 +117,7 @@ foreach step 0 0.21
   let trip = -1
   meas tran trip find v(ramp) when v(out)=half rise=1 from=6u
   if trip < 0
-    echo "error: no coarse trip point for a column step of $step V"
+    echo "error: no coarse trip point for the $line line"
     quit 1
   end
   let start = trip + 5m
@@ -103,17 +134,56 @@ foreach step 0 0.21
   meas tran trip find v(ramp) when v(out)=half rise=1 from=6.1u
   meas tran when when v(out)=half rise=1 from=6.1u
   if trip < 0
-    echo "error: no fine trip point for a column step of $step V"
+    echo "error: no fine trip point for the $line line"
     quit 1
   end
+  if when < 0
+    echo "error: no fine trip time for the $line line"
+    quit 1
+  end
+
+  * levels at the trip; a failed find keeps the sentinel and is refused
+  let gate = v(inp) - v(inn)
+  let drain_a = v(outa) - v(xcomp.tail)
+  let drain_b = v(outb) - v(xcomp.tail)
+  let column = -1
+  let difference = -1
+  let vds_a = -1
+  let vds_b = -1
   meas tran column find v(col) at=$&when
+  meas tran difference find gate at=$&when
+  meas tran vds_a find drain_a at=$&when
+  meas tran vds_b find drain_b at=$&when
+  if column < 0
+    echo "error: no column level at the trip of the $line line"
+    quit 1
+  end
+  if difference < -0.5
+    echo "error: no gate difference at the trip of the $line line"
+    quit 1
+  end
+  if vds_a < 0
+    echo "error: no drain-source voltage of M1 at the trip of the $line line"
+    quit 1
+  end
+  if vds_b < 0
+    echo "error: no drain-source voltage of M2 at the trip of the $line line"
+    quit 1
+  end
   if index = 0
     echo "trip_dark = $&trip" >> gain.dat
     echo "column_dark = $&column" >> gain.dat
-  else
+    echo "gate_dark = $&difference" >> gain.dat
+  end
+  if index = 1
     echo "trip_mid = $&trip" >> gain.dat
     echo "column_mid = $&column" >> gain.dat
   end
+  if index = 2
+    echo "gate_full = $&difference" >> gain.dat
+  end
+  echo "vds_m1_$line = $&vds_a" >> gain.dat
+  echo "vds_m2_$line = $&vds_b" >> gain.dat
   let index = index + 1
 end
 .endc

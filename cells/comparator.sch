@@ -5,28 +5,28 @@ V {}
 S {}
 E {}
 T {comparator.sch   continuous-time comparator, two stages} -520 -420 0 0 0.4 0.4 {}
-T {pair: lvt 7/2 in two fingers as drawn, 1.5 mV Vt sigma each, inputs down to 0.8 V} 60 -330 0 0 0.2 0.2 {}
-T {load: lvt 7/4 in two fingers as drawn, for Vt matching, lvt keeps outa above the tail} 360 -490 0 0 0.2 0.2 {}
+T {pair: lvt 7.7/2.2 in two fingers, 1.3 mV Vt sigma each; its gate capacitance sets the trim step, 7/2 leaves it under 0.80 mV at ss_cold and 8.4/2.4 over 1.0 mV at ff_hot} 60 -330 0 0 0.2 0.2 {}
+T {load: lvt 14/4 in two fingers; twice the W/L of the first cut lifts outa about 60 mV, so the pair keeps 0.15 V at sf 1.62 V 0 C} 360 -490 0 0 0.2 0.2 {}
 T {tail: 200 reference units, 4 uA} 60 -130 0 0 0.2 0.2 {}
-T {second stage: lvt 1/1 balances the load density, so no systematic offset} 660 -490 0 0 0.2 0.2 {}
+T {second stage: lvt 2.5/1 trips with outb 10 to 35 mV above outa, so it is firmly on while park holds outb at outa} 660 -490 0 0 0.2 0.2 {}
 T {second-stage sink: 100 reference units, 2 uA} 660 -130 0 0 0.2 0.2 {}
 T {output inverter: drives one flip-flop D pin} 960 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -280 0 0 {name=M1 L=2.2 W=7.7 nf=2 mult=1 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 nrd=0.0753 nrs=0.0753 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 -280 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 -250 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -280 0 0 {name=M2 L=2 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -280 0 0 {name=M2 L=2.2 W=7.7 nf=2 mult=1 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 nrd=0.0753 nrs=0.0753 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 180 -280 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 -250 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -280 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M3 L=4 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M3 L=4 W=14 nf=2 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -440 0 0 {name=l10 lab=outa}
 C {lab_pin.sym} 20 -410 0 1 {name=l11 lab=outa}
 C {lab_pin.sym} 20 -440 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M4 L=4 W=7 nf=2 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M4 L=4 W=14 nf=2 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 180 -440 0 0 {name=l14 lab=outa}
 C {lab_pin.sym} 220 -410 0 1 {name=l15 lab=outb}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -110 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -20 -80 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -50 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=M6 L=1 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -440 0 0 {name=l22 lab=outb}
 C {lab_pin.sym} 620 -410 0 1 {name=l23 lab=stage}
@@ -70,26 +70,16 @@ C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1 W=0.35 L=110 model=res_hig
 C {lab_pin.sym} 500 170 0 0 {name=l200 lab=vbn}
 C {lab_pin.sym} 500 230 0 0 {name=l201 lab=stage_bias}
 C {lab_pin.sym} 480 200 0 0 {name=l202 lab=vss}
-T {park: lvt 0.42/0.15 shorts outb to the tail, so outb rests at its floor under the clamp; a standard device needs 1.13 V of gate at ss_cold with its source on the tail} 360 -200 0 0 0.2 0.2 {}
-T {dummy on outa, lvt, gate off, balances the switch junction and overlap} 360 -180 0 0 0.2 0.2 {}
+T {park: lvt 0.42/0.15 ties outb to outa under the clamp, so at the clamp release both pair devices are saturated at the same drain voltage and the trip carries no channel charge out of a triode M2} 360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l210 lab=outb}
 C {lab_pin.sym} 380 -120 0 0 {name=l211 lab=park}
-C {lab_pin.sym} 420 -90 0 1 {name=l212 lab=tail}
+C {lab_pin.sym} 420 -90 0 1 {name=l212 lab=outa}
 C {lab_pin.sym} 420 -120 0 1 {name=l213 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -120 0 0 {name=MKD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -150 0 1 {name=l214 lab=outa}
-C {lab_pin.sym} 480 -120 0 0 {name=l215 lab=vss}
-C {lab_pin.sym} 520 -90 0 1 {name=l216 lab=tail}
-C {lab_pin.sym} 520 -120 0 1 {name=l217 lab=vss}
-T {neutralisers: lvt 2.4/2, gate on the far input, drain and source on the output; their channel charge matches the pair's drain kick as outb leaves its floor, so the kick is common to both inputs} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MN1 L=2 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -590 0 1 {name=l220 lab=outb}
-C {lab_pin.sym} -20 -560 0 0 {name=l221 lab=inp}
-C {lab_pin.sym} 20 -530 0 1 {name=l222 lab=outb}
-C {lab_pin.sym} 20 -560 0 1 {name=l223 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MN2 L=2 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -590 0 1 {name=l224 lab=outa}
-C {lab_pin.sym} 180 -560 0 0 {name=l225 lab=inn}
-C {lab_pin.sym} 220 -530 0 1 {name=l226 lab=outa}
-C {lab_pin.sym} 220 -560 0 1 {name=l227 lab=vss}
+T {cross capacitors: smallest cap_mim_m3_1, 2.8 fF, between the pair's gate-drain capacitance at ss and at tt; top plate on the input} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -560 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -590 0 0 {name=l230 lab=inp}
+C {lab_pin.sym} 0 -530 0 0 {name=l231 lab=outb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -590 0 0 {name=l232 lab=inn}
+C {lab_pin.sym} 200 -530 0 0 {name=l233 lab=outa}

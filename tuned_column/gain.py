@@ -13,6 +13,11 @@ point by the column step, so
 is the code error of the mid-scale line against its column step, positive
 when the ramp path needs more travel than the column moved (the ramp side
 attenuated more than the column side).
+
+The deck also records the gate difference at the trip of the dark and the
+full-scale line, whose change is the trip shift over the input range, and
+the drain-source voltage of each pair device at every trip, whose smallest
+value is the pair's headroom.
 """
 
 import math
@@ -22,7 +27,9 @@ from pathlib import Path
 # the ramp's code
 LSB_V = 0.5e-3
 RECORD_NAME = "gain.dat"
-NAMES = ("trip_dark", "column_dark", "trip_mid", "column_mid")
+LINES = ("dark", "mid", "full", "dark_code0", "dark_code31")
+DRAINS = tuple(f"vds_{device}_{line}" for line in LINES for device in ("m1", "m2"))
+NAMES = ("trip_dark", "column_dark", "trip_mid", "column_mid", "gate_dark", "gate_full") + DRAINS
 
 
 class GainError(ValueError):
@@ -30,7 +37,7 @@ class GainError(ValueError):
 
 
 def read_record(path):
-    """The four 'name = value' levels of a gain record, in volts."""
+    """The 'name = value' levels of a gain record, in volts."""
     path = Path(path)
     if not path.is_file():
         raise GainError(f"{path}: no such file")
@@ -46,7 +53,7 @@ def read_record(path):
         except ValueError:
             raise GainError(f"{path}:{number}: not 'name = number': {text!r}") from None
         if not equals or name not in NAMES or not math.isfinite(level):
-            raise GainError(f"{path}:{number}: not one of {', '.join(NAMES)}: {text!r}")
+            raise GainError(f"{path}:{number}: not one of the gain record's names: {text!r}")
         if name in found:
             raise GainError(f"{path}:{number}: {name} given twice")
         found[name] = level
@@ -65,18 +72,38 @@ def code_error(levels):
     return (travel - step) / LSB_V, step
 
 
+def trip_shift(levels):
+    """Gate difference at the full-scale trip less that at the dark trip (V)."""
+    return levels["gate_full"] - levels["gate_dark"]
+
+
+def pair_headroom(levels):
+    """Smallest drain-source voltage of either pair device (V) and its name."""
+    name = min(DRAINS, key=lambda key: levels[key])
+    if levels[name] <= 0:
+        raise GainError(f"{name} of {levels[name]:g} V: a pair device has no drain-source voltage")
+    return levels[name], name
+
+
 def main(argv=()):
     if len(argv) != 1:
         print("usage: python3 -m tuned_column.gain FOLDER", file=sys.stderr)
         return 2
     try:
-        error, step = code_error(read_record(Path(argv[0]) / RECORD_NAME))
+        levels = read_record(Path(argv[0]) / RECORD_NAME)
+        error, step = code_error(levels)
+        shift = trip_shift(levels)
+        headroom, where = pair_headroom(levels)
     except GainError as problem:
         print(f"gain failed: {problem}", file=sys.stderr)
         return 1
     print(f"step_mv = {step * 1e3:.3f}")
     print(f"error_signed_lsb = {error:.3f}")
     print(f"error_lsb = {abs(error):.3f}")
+    print(f"trip_shift_signed_mv = {shift * 1e3:.4f}")
+    print(f"trip_shift_mv = {abs(shift) * 1e3:.4f}")
+    print(f"pair_vds_min_v = {headroom:.4f}")
+    print(f"note: smallest pair drain-source voltage is {where}")
     return 0
 
 
