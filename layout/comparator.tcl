@@ -89,16 +89,19 @@ proc device {name generator params x y} {
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 # The pair row sits at y = 0 and is centred on x = 0. The inputs run below
-# it, outa and outb above it, so no switching node passes between the gate
-# contacts and the input lines. The load is in the n-well on top and the
-# tail and bias units fill the lower half.
+# it, outb and outa above it, so no switching node passes between the gate
+# contacts and the input lines. The cross capacitors stand at either end of
+# the pair row, the park switch above the output lines, the load in the
+# n-well on top, and the tail and bias units fill the lower half.
 set upper_y   -1.15
 set lower_y   -1.65
-set outb_y     4.30
-set outa_y     5.95
-set load_y     7.00
-set switch_y   4.30
-set park_y     6.45
+set outb_y     4.65
+set outa_y     5.80
+set switch_y   6.75
+set park_y     8.00
+set load_y     8.90
+set cap_x     10.20
+set cap_y      1.90
 set array_top -2.80
 set ring_top  -2.45
 set ring_low -29.55
@@ -108,51 +111,36 @@ proc band_y   {band}   { expr {$::array_top - 4.29 * $band - 0.145} }
 proc stripe_y {stripe} { expr {$::array_top - 4.29 * $stripe + 2} }
 
 # ----------------------------------------------------------------------------
-# Input pair with neutralisers
+# Input pair
 # ----------------------------------------------------------------------------
 # Row D A B B A D: sources and drains outa tail outb tail outa. The
 # dummies have drain, source and gate on outa, so LVS drops them, and their
 # gates are joined at the top, away from the input lines.
-fingers ndiff nfetlvt ndc 0 0 3.5 {2 2 2 2 2 2}
+fingers ndiff nfetlvt ndc 0 0 3.85 {2.2 2.2 2.2 2.2 2.2 2.2}
 
-# MN1 on outb at the right mirrors MN2 on outa at the left.
-set neutral 9.2
-fingers ndiff nfetlvt ndc -$neutral 0 2.4 {2}
-fingers ndiff nfetlvt ndc  $neutral 0 2.4 {2}
-
-foreach x [list -3.435 -1.145 1.145 3.435 -$neutral $neutral] {
-    rect poly $x-1 -0.515 $x+1 0
+foreach x {-3.735 -1.245 1.245 3.735} {
+    rect poly $x-1.1 -0.515 $x+1.1 0
     gate_pad $x -0.35
 }
 
-# The neutralisers have less gate edge beside their straps than the pair
-# has beside its drains, so an m1 plate on each neutraliser gate, between
-# its straps, makes up the wiring coupling. The heights give inp and inn
-# equal extracted coupling to outb (right) and outa (left). The left plate
-# is taller because the pair couples more to outa than to outb.
-foreach {side top} {-1 3.68 1 3.50} {
-    set x [expr {$neutral * $side}]
-    rect poly $x-1 2.4 $x+1 3.065
-    gate_pad $x 2.9
-    rect m1 $x-0.875 2.735 $x+0.875 $top
-}
-
 foreach side {-1 1} {
-    set x [expr {5.725 * $side}]
-    set end [expr {6.87 * $side}]
-    rect poly $x-1 3.5 $x+1 3.85
-    gate_pad $x 3.85 0
-    rect li [expr {min($x, $end)}] 3.765 [expr {max($x, $end)}] 3.935
-    rect li $end-0.085 3.5 $end+0.085 3.935
+    set x [expr {6.225 * $side}]
+    set end [expr {7.47 * $side}]
+    rect poly $x-1.1 3.85 $x+1.1 4.2
+    gate_pad $x 4.2 0
+    rect li [expr {min($x, $end)}] 4.115 [expr {max($x, $end)}] 4.285
+    rect li $end-0.085 3.85 $end+0.085 4.285
 }
 
 # The input lines swap tracks at x = 0, so inp on the left mirrors inn on
-# the right and both see the same neighbours at the same distance.
-set span 9.35
-rect m2 -$span $upper_y 0.13  $upper_y+0.32
-rect m2 -0.13  $lower_y $span $lower_y+0.32
-rect m2 -$span $lower_y -0.35 $lower_y+0.32
-rect m2 0.35   $upper_y $span $upper_y+0.32
+# the right and both see the same neighbours at the same distance. The
+# lower tracks run on to the cross capacitors.
+set span  3.90
+set reach 10.45
+rect m2 -$span  $upper_y 0.13   $upper_y+0.32
+rect m2 -0.13   $lower_y $reach $lower_y+0.32
+rect m2 -$reach $lower_y -0.35  $lower_y+0.32
+rect m2 0.35    $upper_y $span  $upper_y+0.32
 rect m1 -0.13 $lower_y 0.13 $upper_y+0.32
 via 0 $upper_y
 via 0 $lower_y
@@ -160,42 +148,47 @@ rect via2 -0.68 $lower_y+0.02 -0.40 $lower_y+0.30
 rect via2  0.40 $upper_y+0.02  0.68 $upper_y+0.30
 rect m3   -0.705 $lower_y-0.005 0.705 $upper_y+0.325
 
-foreach {x y} [list -3.435 $upper_y 3.435 $lower_y $neutral $lower_y \
-                    1.145 $upper_y -1.145 $lower_y -$neutral $lower_y] {
+foreach {x y} [list -3.735 $upper_y 3.735 $lower_y \
+                    1.245 $upper_y -1.245 $lower_y] {
     rect m1 $x-0.13 $y $x+0.13 -0.205
     via $x $y
 }
 
 # ----------------------------------------------------------------------------
-# Park switch and its dummy
+# Cross capacitors
 # ----------------------------------------------------------------------------
-# MK (outb, park) and MKD (outa, vss) are mirror images around x = 0 and
-# share the pair's tail straps as sources.
-foreach side {-1 1} {
-    set x [expr {2.07 * $side}]
-    fingers ndiff nfetlvt ndc $x $switch_y 0.42 {0.15}
-    rect poly $x-0.075 $switch_y+0.42 $x+0.075 $switch_y+0.77
-    gate_pad $x $switch_y+0.77 0
+# C1 (inp to outb) at the right mirrors C2 (inn to outa) at the left. Each
+# top plate drops in m4 to the lower input track beneath it, and each
+# bottom plate rises in m3 to its output line.
+# The m4 plate over each rising strap makes up the wiring coupling that the
+# pair's drain straps add beside their own gates. Extracted, inp couples
+# about 0.07 fF more to outb than inn does, and inn 0.08 fF more to outa
+# than inp; any less and the uncancelled Miller charge lifts the trim step
+# at the ramp over 1.0 mV at ff_hot. C2's plate is longer because outa's
+# line lies higher.
+foreach {side line plate} {1 outb 3.45 -1 outa 4.35} {
+    set x [expr {$cap_x * $side}]
+    set y $cap_y
+    rect m3     $x-0.70 $y-0.70 $x+0.70 $y+0.70
+    rect mimcap $x-0.50 $y-0.50 $x+0.50 $y+0.50
+    rect mimcc  $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    rect m4     $x-0.20 $lower_y-0.05 $x+0.20 $y+0.20
+
+    rect m3   $x-0.20 $lower_y-0.05 $x+0.20 $lower_y+0.37
+    rect via3 $x-0.16 $lower_y      $x+0.16 $lower_y+0.32
+    set drop [expr {$x - 0.55 * $side}]
+    rect m3   [expr {min($x, $drop) - 0.20}] $lower_y-0.05 [expr {max($x, $drop) + 0.20}] $lower_y+0.37
+    rect via2 $drop-0.14 $lower_y+0.02 $drop+0.14 $lower_y+0.30
+
+    set rise [expr {$x + 0.85 * $side}]
+    set top [set ${line}_y]
+    set outer [expr {$rise + 0.80 * $side}]
+    set inner [expr {$rise - 0.50 * $side}]
+    rect m3   [expr {min($inner, $outer)}] $y [expr {max($inner, $outer)}] $top+0.36
+    rect via2 $rise-0.14 $top+0.02 $rise+0.14 $top+0.30
+    rect m4   [expr {min($x, $outer) - 0.20}] $y-0.20 [expr {max($x, $outer) + 0.20}] $y+0.20
+    rect m4   [expr {min($inner, $outer)}] $y [expr {max($inner, $outer)}] $y+$plate
 }
-
-# MKD gate to the vss strap at x = -11.2
-rect li   -11.285 $switch_y+0.685 -2.07   $switch_y+0.855
-rect mcon -11.285 $switch_y+0.685 -11.115 $switch_y+0.855
-
-# Park swings the full supply while the inputs float, and 0.01 fF more to
-# one input than to the other moves the offset by about 0.09 mV. It rises
-# at MK and runs to its pad in m2 over the load, away from the A finger
-# and MN1. The li stub over the A finger matches the MK gate's own
-# coupling to the B finger below it.
-rect li   2.07  $switch_y+0.685 3.3   $switch_y+0.855
-rect mcon 1.985 $switch_y+0.685 2.155 $switch_y+0.855
-rect m1   1.94  $switch_y+0.61  2.2   $park_y+0.32
-via 2.07 $park_y
-via 11.2 $park_y
-rect m2 1.94 $park_y 11.33 $park_y+0.32
-
-# park pad
-rect m1 11.07 $switch_y+0.40 11.33 $park_y+0.32
 
 # ----------------------------------------------------------------------------
 # Preamplifier outputs
@@ -205,33 +198,44 @@ rect m1 11.07 $switch_y+0.40 11.33 $park_y+0.32
 rect m2 -0.13  $outb_y 14.92 $outb_y+0.32
 rect m2 -13.00 $outa_y 13.00 $outa_y+0.32
 
-foreach {x line} {
-    -10.345 outa  -8.055 outa  -6.87 outa  -4.58 outa
-      4.58  outa   6.87  outa   8.055 outb 10.345 outb
-} {
-    rect m1 $x-0.13 0 $x+0.13 [set ${line}_y]+0.32
-    via $x [set ${line}_y]
-}
-foreach {x line} {-1.85 outa 1.85 outb} {
-    rect m1 $x-0.13 $switch_y $x+0.13 [set ${line}_y]+0.32
-    via $x [set ${line}_y]
+foreach x {-7.47 -4.98 4.98 7.47} {
+    rect m1 $x-0.13 0 $x+0.13 $outa_y+0.32
+    via $x $outa_y
 }
 
 # outb runs straight up from the pair into the load
 rect m1 -0.13 0 0.13 $load_y
 via 0 $outb_y
 
-# tail from the park switches down to the sink
-foreach x {-2.29 2.29} {
-    rect m1 $x-0.13 [band_y 3]-0.145 $x+0.13 $switch_y+0.42
+# tail from the pair down to the sink
+foreach x {-2.49 2.49} {
+    rect m1 $x-0.13 [band_y 3]-0.145 $x+0.13 3.85
 }
+
+# ----------------------------------------------------------------------------
+# Park switch
+# ----------------------------------------------------------------------------
+# MK ties outb (left) to outa (right) above the output lines, where the
+# lines shield its gate from the pair, because park swings the full supply
+# while the inputs float and 0.01 fF more to one input than to the other
+# moves the offset by about 0.09 mV.
+fingers ndiff nfetlvt ndc 0.22 $switch_y 0.42 {0.15}
+rect m1 0.31 $outa_y 0.57 $switch_y+0.42
+via 0.44 $outa_y
+rect poly 0.145 $switch_y+0.42 0.295 $switch_y+0.77
+gate_pad 0.22 $switch_y+0.77 0
+rect li   0.22  $switch_y+0.685 1.085 $switch_y+0.855
+rect mcon 0.915 $switch_y+0.685 1.085 $switch_y+0.855
+rect m1   0.87  $switch_y+0.61  1.13  $park_y+0.32
+via 1.0 $park_y
+rect m2 0.87 $park_y 11.33 $park_y+0.32
 
 # ----------------------------------------------------------------------------
 # Load
 # ----------------------------------------------------------------------------
 # Row D A B B A D of pfet_01v8_lvt: outa vdd outb vdd outa, outer ends on
 # outa. A poly bar below joins the four active gates to outa.
-fingers pdiff pfetlvt pdc 0 $load_y 3.5 {4 4 4 4 4 4}
+fingers pdiff pfetlvt pdc 0 $load_y 7 {4 4 4 4 4 4}
 rect poly -8.435 $load_y-0.53 8.435 $load_y-0.2
 foreach x {-6.435 -2.145 2.145 6.435} {
     rect poly $x-2 $load_y-0.53 $x+2 $load_y
@@ -250,52 +254,56 @@ foreach x {-12.87 -8.58 8.58 12.87} {
 foreach side {-1 1} {
     set x [expr {10.725 * $side}]
     set end [expr {12.87 * $side}]
-    rect poly $x-2 $load_y+3.5 $x+2 $load_y+3.85
-    gate_pad $x $load_y+3.85 0
-    rect li [expr {min($x, $end)}] $load_y+3.765 [expr {max($x, $end)}] $load_y+3.935
-    rect li $end-0.085 $load_y+3.5 $end+0.085 $load_y+3.935
+    rect poly $x-2 $load_y+7 $x+2 $load_y+7.35
+    gate_pad $x $load_y+7.35 0
+    rect li [expr {min($x, $end)}] $load_y+7.265 [expr {max($x, $end)}] $load_y+7.435
+    rect li $end-0.085 $load_y+7 $end+0.085 $load_y+7.435
 }
 
 # ----------------------------------------------------------------------------
 # Second stage and output inverter
 # ----------------------------------------------------------------------------
-fingers pdiff pfetlvt pdc 14.79 $load_y 1 {1}
+fingers pdiff pfetlvt pdc 14.79 $load_y 2.5 {1}
 gate_pad 14.79 $load_y-0.35
 rect poly 14.29 $load_y-0.515 15.29 $load_y
 rect m1 14.66 $outb_y 14.92 $load_y-0.35
 via 14.79 $outb_y
 
+set sink_y [expr {$load_y - 2.0}]
+set gate_y [expr {$load_y - 0.75}]
 fingers pdiff "" pdc 16.565 $load_y 1 {0.15}
-fingers ndiff "" ndc 16.565 5.0 0.5 {0.15}
-rect poly 16.49 5.0 16.64 $load_y
-gate_pad 16.565 6.25 0
+fingers ndiff "" ndc 16.565 $sink_y 0.5 {0.15}
+rect poly 16.49 $sink_y 16.64 $load_y
+gate_pad 16.565 $gate_y 0
 
 # out
-rect m1 16.655 5.0 16.915 $load_y+1
+rect m1 16.655 $sink_y 16.915 $load_y+1
 
 # Stage leaves M6 over the top and drops at the right edge, clear of the
 # outb contact, because any outb to stage coupling is multiplied by the
 # second stage's gain.
 set stage_x 17.6
-rect li   15.35         $load_y+1   15.52         $load_y+1.37
-rect li   15.35         $load_y+1.2 $stage_x+0.085 $load_y+1.37
-rect li   16.48         6.165       $stage_x+0.085 6.335
-rect mcon $stage_x-0.085 $load_y+1.2 $stage_x+0.085 $load_y+1.37
-rect mcon $stage_x-0.085 6.165       $stage_x+0.085 6.335
+set stage_top [expr {$load_y + 2.5}]
+rect li   15.35          $stage_top     15.52          $stage_top+0.37
+rect li   15.35          $stage_top+0.2 $stage_x+0.085 $stage_top+0.37
+rect li   16.48          $gate_y-0.085  $stage_x+0.085 $gate_y+0.085
+rect mcon $stage_x-0.085 $stage_top+0.2 $stage_x+0.085 $stage_top+0.37
+rect mcon $stage_x-0.085 $gate_y-0.085  $stage_x+0.085 $gate_y+0.085
 
 # ----------------------------------------------------------------------------
 # N-well and vdd
 # ----------------------------------------------------------------------------
-rect nwell -13.40 6.20  17.30 11.90
-rect nsd   -13.20 11.30 17.10 11.60
-rect li    -13.20 11.28 17.10 11.62
-rect m1    -13.20 11.30 17.10 11.70
+set rail_y [expr {$load_y + 7.8}]
+rect nwell -13.40 $load_y-0.8 17.30 $load_y+8.9
+rect nsd   -13.20 $rail_y      17.10 $rail_y+0.3
+rect li    -13.20 $rail_y-0.02 17.10 $rail_y+0.32
+rect m1    -13.20 $rail_y      17.10 $rail_y+0.4
 for {set x -12.9} {$x < 17.0} {set x [expr {$x + 0.6}]} {
-    rect nsc  $x-0.085 11.365 $x+0.085 11.535
-    rect mcon $x-0.085 11.365 $x+0.085 11.535
+    rect nsc  $x-0.085 $rail_y+0.065 $x+0.085 $rail_y+0.235
+    rect mcon $x-0.085 $rail_y+0.065 $x+0.085 $rail_y+0.235
 }
 foreach x {-4.29 4.29 14.145 16.345} {
-    rect m1 $x-0.13 $load_y $x+0.13 11.70
+    rect m1 $x-0.13 $load_y $x+0.13 $rail_y+0.4
 }
 
 # ----------------------------------------------------------------------------
@@ -334,8 +342,8 @@ proc tap_band {x bands} {
         rect mcon $x-0.085 $y-0.085 $x+0.085 $y+0.085
     }
 }
-foreach x {-2.29 2.29} { tap_band $x {1 3} }
-rect m1 $stage_x-0.13 [band_y 5]-0.145 $stage_x+0.13 $load_y+1.43
+foreach x {-2.49 2.49} { tap_band $x {1 3} }
+rect m1 $stage_x-0.13 [band_y 5]-0.145 $stage_x+0.13 $stage_top+0.43
 rect li  $edge-0.045 [band_y 5]-0.085 $stage_x+0.13 [band_y 5]+0.085
 tap_band $stage_x {5}
 
@@ -382,8 +390,8 @@ for {set x -24.0} {$x < 17.0} {set x [expr {$x + 0.6}]} {
     rect mcon $x-0.085 $ring_low+0.065 $x+0.085 $ring_low+0.235
 }
 set ring_high [expr {$ring_top + 0.3}]
-foreach {x top} [list -15.9 $ring_high -11.2 [expr {$switch_y + 1.1}] \
-        -6.21 $ring_high 6.21 $ring_high 11.2 $ring_high 16.345 5.5] {
+foreach {x top} [list -15.9 $ring_high -11.2 $ring_high \
+        -6.21 $ring_high 6.21 $ring_high 11.2 $ring_high 16.345 $sink_y+0.5] {
     rect m1 $x-0.13 $ring_low $x+0.13 $top
     rect mcon $x-0.085 $ring_top+0.065 $x+0.085 $ring_top+0.235
     tap_band $x {0 2 4 6}
@@ -392,15 +400,15 @@ foreach {x top} [list -15.9 $ring_high -11.2 [expr {$switch_y + 1.1}] \
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-pin vdd   m1 1 -13.20 11.30 17.10 11.70
+pin vdd   m1 1 -13.20 $rail_y 17.10 $rail_y+0.4
 pin vss   m1 2 -24.30 $ring_low 17.20 $ring_low+0.3
 pin vbn   m1 3 -17.645 -8.0 -17.385 $vbn_top
-pin park  m1 4 11.07 $switch_y+0.40 11.33 $switch_y+1.10
+pin park  m2 4 10.50 $park_y 11.33 $park_y+0.32
 pin inp   m2 5 -$span $upper_y -0.35 $upper_y+0.32
 pin inn   m2 6 0.35 $upper_y $span $upper_y+0.32
 pin outa  m2 7 -13.00 $outa_y 13.00 $outa_y+0.32
 pin outb  m2 8 -0.13 $outb_y 14.92 $outb_y+0.32
-pin out   m1 9 16.655 5.0 16.915 $load_y+1
+pin out   m1 9 16.655 $sink_y 16.915 $load_y+1
 
 select top cell
 gds write comparator.gds
