@@ -98,6 +98,10 @@ trim-load: netlists logic layout merged
 # shortest bench of each block at the crossings, one core per crossing
 CROSSINGS        := ss_cold_low,sf_cold_low,ff_hot_low,ff_hot_high
 CROSSING_BENCHES := linearity decision gain trim noise convert
+comma            := ,
+empty            :=
+space            := $(empty) $(empty)
+CROSSING_FOLDERS := $(subst $(space),$(comma),$(addprefix build/crossings/,$(CROSSING_BENCHES)))
 
 crossings: netlists logic layout merged
 	@mkdir -p build/crossings
@@ -106,6 +110,9 @@ crossings: netlists logic layout merged
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
+	$(PYTHON) tools/results_table.py signoff/crossings.toml --corners $(CROSSINGS) \
+	  --run crossings=$(CROSSING_FOLDERS) --out build/crossings/table.md \
+	  --csv doc/records/crossings.csv || status=1; \
 	exit $$status
 
 # every row of the check with every drawn block as its schematic, for the
