@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {offset_trim.sch   5-bit offset-binary current steering trim} -520 -420 0 0 0.4 0.4 {}
-T {units: 0.42/7 from the 0.42/4 reference, about 12 nA; at L = 7 the rise of the unit current with temperature follows the pair's falling gm, so the step holds 0.90 to 0.96 mV over corners} -20 60 0 0 0.2 0.2 {}
+T {units: 0.5/8 from the 0.42/4 reference, 12.2 nA at ff 70 C to 13.5 nA at ss 0 C; at this width ss gets more current than ff, against the pair's gm falling at ff 70 C, so the step holds 0.85 to 0.94 mV; the units keep 0.28 V under the common gates at ss 0 C} -20 60 0 0 0.2 0.2 {}
 T {switches: minimum size, the unit stays saturated below them; each side joins one summing node} -20 -240 0 0 0.2 0.2 {}
 T {fixed unit into sum_b: code 16 steers 16 units each way, and MCB never runs dry} 1580 -80 0 0 0.2 0.2 {}
 T {select inverters: minimum size, static pins} -20 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0 L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0 L=8 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=unit0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 300 0 1 {name=l17 lab=ot0_b}
 C {lab_pin.sym} -20 330 0 0 {name=l18 lab=ot0}
 C {lab_pin.sym} 20 360 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 330 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MU1 L=7 W=0.42 nf=1 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MU1 L=8 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l21 lab=unit1}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l23 lab=vss}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 320 300 0 1 {name=l37 lab=ot1_b}
 C {lab_pin.sym} 280 330 0 0 {name=l38 lab=ot1}
 C {lab_pin.sym} 320 360 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 330 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MU2 L=7 W=0.42 nf=1 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MU2 L=8 W=0.5 nf=1 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=unit2}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l43 lab=vss}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 300 0 1 {name=l57 lab=ot2_b}
 C {lab_pin.sym} 580 330 0 0 {name=l58 lab=ot2}
 C {lab_pin.sym} 620 360 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 620 330 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MU3 L=7 W=0.42 nf=1 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MU3 L=8 W=0.5 nf=1 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l61 lab=unit3}
 C {lab_pin.sym} 880 0 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 920 30 0 1 {name=l63 lab=vss}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 920 300 0 1 {name=l77 lab=ot3_b}
 C {lab_pin.sym} 880 330 0 0 {name=l78 lab=ot3}
 C {lab_pin.sym} 920 360 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 920 330 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MU4 L=7 W=0.42 nf=1 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MU4 L=8 W=0.5 nf=1 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l81 lab=unit4}
 C {lab_pin.sym} 1180 0 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l83 lab=vss}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1220 300 0 1 {name=l97 lab=ot4_b}
 C {lab_pin.sym} 1180 330 0 0 {name=l98 lab=ot4}
 C {lab_pin.sym} 1220 360 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1220 330 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MUF L=7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MUF L=8 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l101 lab=sum_b}
 C {lab_pin.sym} 1580 0 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 1620 30 0 1 {name=l103 lab=vss}

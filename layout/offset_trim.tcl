@@ -28,7 +28,7 @@ proc pin {name layer index x0 y0 x1 y1} {
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# The 0.42/7 units stand in one row of 35 slots, slot 0 at x = 0. Bit k owns
+# The 0.5/8 units stand in one row of 35 slots, slot 0 at x = 0. Bit k owns
 # 2^k slots in mirror pairs and bit 0 owns slot 0, so every bit is centred on
 # slot 0. F is the fixed unit into sum_b. D is a dummy with drain, gate and
 # source on vss, and the one at slot -16 mirrors F. The switches of each
@@ -37,15 +37,16 @@ proc pin {name layer index x0 y0 x1 y1} {
 #        -17                -8               0              +8               +17
 set slots {D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 F D}
 
-set pitch 1.2
-set edge  21.6
-set row   13.0
+set unit_l 8.0
+set pitch  1.25
+set edge   22.5
+set row    [expr {$unit_l + 6.0}]
 
-set cg_x  12.0
-set cg_y  14.3
+set cg_x   12.0
+set cg_y   [expr {$unit_l + 7.3}]
 
-proc bus_y      {bit} { expr {7.7 + 0.5 * (4 - $bit)} }
-proc gate_y     {bit} { expr {10.3 + 0.5 * $bit} }
+proc bus_y      {bit} { expr {$::unit_l + 0.7 + 0.5 * (4 - $bit)} }
+proc gate_y     {bit} { expr {$::unit_l + 3.3 + 0.5 * $bit} }
 proc switch_x   {bit} { expr {(11.5 + $bit) * $::pitch} }
 proc inverter_x {bit} { expr {($bit - 2) * 1.6} }
 
@@ -53,21 +54,22 @@ proc inverter_x {bit} { expr {($bit - 2) * 1.6} }
 # Current units
 # ----------------------------------------------------------------------------
 proc unit {x kind} {
-    set gate [expr {$x + 0.485}]
-    rect ndiff $x-0.21    -0.29 $x+0.21    7.29
-    rect poly  $x-0.34    0     $x+0.62    7
+    set l    $::unit_l
+    set gate [expr {$x + 0.525}]
+    rect ndiff $x-0.25    -0.29 $x+0.25    $l+0.29
+    rect poly  $x-0.38    0     $x+0.66    $l
     if {$kind eq "D"} {
-        rect li $x-0.085    -0.31 $x+0.085    7.31
+        rect li $x-0.085    -0.31 $x+0.085    $l+0.31
         rect li $gate-0.085 -0.31 $gate+0.085 3.665
     } else {
-        rect li   $x-0.085    6.98  $x+0.085    7.31
-        rect li   $gate-0.085 3.335 $gate+0.085 3.665
-        rect mcon $gate-0.085 3.415 $gate+0.085 3.585
-        rect mcon $x-0.085    7.06  $x+0.085    7.23
+        rect li   $x-0.085    $l-0.02 $x+0.085    $l+0.31
+        rect li   $gate-0.085 3.335   $gate+0.085 3.665
+        rect mcon $gate-0.085 3.415   $gate+0.085 3.585
+        rect mcon $x-0.085    $l+0.06 $x+0.085    $l+0.23
     }
-    rect ndc $x-0.085    -0.23 $x+0.085    -0.06
-    rect ndc $x-0.085    7.06  $x+0.085    7.23
-    rect pc  $gate-0.085 3.415 $gate+0.085 3.585
+    rect ndc $x-0.085    -0.23   $x+0.085    -0.06
+    rect ndc $x-0.085    $l+0.06 $x+0.085    $l+0.23
+    rect pc  $gate-0.085 3.415   $gate+0.085 3.585
 }
 
 set slot -17
@@ -76,14 +78,14 @@ foreach kind $slots {
     unit $x $kind
     if {[string is digit $kind]} {
         set y [bus_y $kind]
-        rect m1  $x-0.13 7.0      $x+0.13 $y+0.32
+        rect m1  $x-0.13 $unit_l  $x+0.13 $y+0.32
         rect m2c $x-0.13 $y+0.03  $x+0.13 $y+0.29
     }
     incr slot
 }
 
 # bias gate line
-rect m1 -15*$pitch+0.37 3.35 16*$pitch+0.60 3.65
+rect m1 -15*$pitch+0.41 3.35 16*$pitch+0.64 3.65
 pin vbn m1 3 -1 3.35 1 3.65
 
 # ----------------------------------------------------------------------------
@@ -141,9 +143,9 @@ label sum_b c m1
 
 # The fixed unit drains straight into sum_b. An open stub of the same length
 # hangs from sum_a over the mirror dummy, so both rails carry equal wire.
-rect m1    16*$pitch-0.13  7.0  $far            $row+0.70
-rect m1   -$far            7.0  -16*$pitch+0.13 $row+0.70
-rect mcon  16*$pitch-0.085 7.06 16*$pitch+0.085 7.23
+rect m1    16*$pitch-0.13   $unit_l      $far            $row+0.70
+rect m1   -$far             $unit_l      -16*$pitch+0.13 $row+0.70
+rect mcon  16*$pitch-0.085  $unit_l+0.06  16*$pitch+0.085 $unit_l+0.23
 
 # ----------------------------------------------------------------------------
 # Common-gate devices
@@ -261,7 +263,7 @@ for {set x [expr {0.75 - $edge}]} {$x < $edge - 0.5} {set x [expr {$x + 0.6}]} {
     rect psc  $x-0.085 $ring-0.235 $x+0.085 $ring-0.065
 }
 foreach x [list [expr {0.15 - $edge}] [expr {$edge - 0.15}]] {
-    for {set y 0.0} {$y < $ring - 0.5} {set y [expr {$y + 0.6}]} {
+    for {set y 0.0} {$y < $ring - 0.6} {set y [expr {$y + 0.6}]} {
         rect psc  $x-0.085 $y $x+0.085 $y+0.17
         rect mcon $x-0.085 $y $x+0.085 $y+0.17
     }
