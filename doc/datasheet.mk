@@ -7,7 +7,7 @@ DATASHEET_SAMPLES ?= 30
 DATASHEET_RECORDS ?= doc/records
 DATASHEET_PLOTS   ?= doc/plots
 
-.PHONY: datasheet-plots datasheet-records
+.PHONY: datasheet-plots datasheet-records datasheet-tables
 
 # pictures from the committed records, seconds
 datasheet-plots:
@@ -19,3 +19,19 @@ datasheet-records:
 	@test -n "$(RUN)" || { echo 'datasheet-records: RUN="revision, date, clone, netlists" is required' >&2; exit 1; }
 	$(PYTHON) tools/datasheet_records.py $(DATASHEET_RUN) --run "$(RUN)" \
 	  --samples $(DATASHEET_SAMPLES) --records $(DATASHEET_RECORDS)
+
+# Row tables of the datasheet from a finished check run and a finished
+# `make schematic-rows`, side by side
+DATASHEET_SCHEMATIC ?= build/signoff/column-schematic
+DATASHEET_CORNERS   ?= tt,ss_cold,ff_hot
+
+datasheet-tables:
+	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
+	  --run extracted=$(DATASHEET_RUN) --only-from signoff/column.limits.toml \
+	  --csv $(DATASHEET_RECORDS)/rows_specification.csv --out build/rows_specification.md
+	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
+	  --run extracted=$(DATASHEET_RUN) --except-from signoff/column.limits.toml \
+	  --csv $(DATASHEET_RECORDS)/rows_column.csv --out build/rows_column.md
+	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
+	  --run extracted=$(DATASHEET_RUN) --run schematic=$(DATASHEET_SCHEMATIC) \
+	  --csv $(DATASHEET_RECORDS)/rows_side_by_side.csv --out build/rows_side_by_side.md

@@ -41,6 +41,15 @@ def config_rows(path, root):
     return rows
 
 
+def own_rows(path):
+    """Names of the rows that one file defines, without its includes."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    return {spec.get("name") for spec in data.get("spec", [])}
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -160,10 +169,18 @@ def main(argv):
     parser.add_argument("--root", default=".", help="project root for includes")
     parser.add_argument("--out", help="markdown file to write (default: standard output)")
     parser.add_argument("--csv", help="CSV file to write as well, for a datasheet table")
+    parser.add_argument("--only-from", help="list only the rows that this file defines")
+    parser.add_argument("--except-from", help="leave out the rows that this file defines")
     arguments = parser.parse_args(argv)
     corners = [corner for corner in arguments.corners.split(",") if corner]
     try:
         rows = config_rows(arguments.config, arguments.root)
+        if arguments.only_from:
+            names = own_rows(arguments.only_from)
+            rows = {name: spec for name, spec in rows.items() if name in names}
+        if arguments.except_from:
+            names = own_rows(arguments.except_from)
+            rows = {name: spec for name, spec in rows.items() if name not in names}
         runs = [(label, merged_values(folders)) for label, folders in arguments.run]
         text = table(rows, runs, corners)
         if arguments.csv:
