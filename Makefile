@@ -112,7 +112,7 @@ crossings: netlists logic layout merged
 	done; \
 	$(PYTHON) tools/results_table.py signoff/crossings.toml --corners $(CROSSINGS) \
 	  --run crossings=$(CROSSING_FOLDERS) --out build/crossings/table.md \
-	  --csv doc/records/crossings.csv || status=1; \
+	  --csv doc/records/crossings.csv --rst doc/records/crossings.rst || status=1; \
 	exit $$status
 
 # every row of the check with every drawn block as its schematic, for the

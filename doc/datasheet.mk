@@ -28,10 +28,13 @@ DATASHEET_CORNERS   ?= tt,ss_cold,ff_hot
 datasheet-tables:
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
 	  --run extracted=$(DATASHEET_RUN) --only-from signoff/column.limits.toml \
-	  --csv $(DATASHEET_RECORDS)/rows_specification.csv --out build/rows_specification.md
+	  --csv $(DATASHEET_RECORDS)/rows_specification.csv --rst $(DATASHEET_RECORDS)/rows_specification.rst \
+	  --out build/rows_specification.md
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
 	  --run extracted=$(DATASHEET_RUN) --except-from signoff/column.limits.toml \
-	  --csv $(DATASHEET_RECORDS)/rows_column.csv --out build/rows_column.md
+	  --csv $(DATASHEET_RECORDS)/rows_column.csv --rst $(DATASHEET_RECORDS)/rows_column.rst \
+	  --out build/rows_column.md
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
 	  --run extracted=$(DATASHEET_RUN) --run schematic=$(DATASHEET_SCHEMATIC) \
-	  --csv $(DATASHEET_RECORDS)/rows_side_by_side.csv --out build/rows_side_by_side.md
+	  --csv $(DATASHEET_RECORDS)/rows_side_by_side.csv --rst $(DATASHEET_RECORDS)/rows_side_by_side.rst \
+	  --out build/rows_side_by_side.md
