@@ -107,7 +107,7 @@ crossings: netlists logic layout merged
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench"; \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
 	$(PYTHON) tools/results_table.py signoff/crossings.toml --corners $(CROSSINGS) \

@@ -70,7 +70,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1 W=0.35 L=110 model=res_hig
 C {lab_pin.sym} 500 170 0 0 {name=l200 lab=vbn}
 C {lab_pin.sym} 500 230 0 0 {name=l201 lab=stage_bias}
 C {lab_pin.sym} 480 200 0 0 {name=l202 lab=vss}
-T {park: lvt 0.42/0.15 ties outb to outa under the clamp, so at the clamp release both pair devices are saturated at the same drain voltage and the trip carries no channel charge out of a triode M2} 360 -200 0 0 0.2 0.2 {}
+T {park: MK and MKP tie outb to outa under the clamp, so at the clamp release both pair devices are saturated at the same drain voltage and the trip carries no channel charge out of a triode M2. With body effect both switches sit near threshold at ss 1.62 V 0 C and MK alone has 0.5 V of gate drive at ff 1.98 V 70 C, so trim imbalance parked outb tens of mV off outa; MKP, lvt 2/0.35, keeps it within 3 mV at every corner and code} 360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l210 lab=outb}
 C {lab_pin.sym} 380 -120 0 0 {name=l211 lab=park}
@@ -83,3 +83,25 @@ C {lab_pin.sym} 0 -530 0 0 {name=l231 lab=outb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -590 0 0 {name=l232 lab=inn}
 C {lab_pin.sym} 200 -530 0 0 {name=l233 lab=outa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MKP L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l214 lab=outb}
+C {lab_pin.sym} 380 0 0 0 {name=l215 lab=park_b}
+C {lab_pin.sym} 420 30 0 1 {name=l216 lab=outa}
+C {lab_pin.sym} 420 0 0 1 {name=l217 lab=vdd}
+T {park inverter: minimum size, static during the conversion} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 80 100 0 0 {name=l219 lab=park}
+C {lab_pin.sym} 120 130 0 1 {name=l220 lab=park_b}
+C {lab_pin.sym} 120 100 0 1 {name=l221 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l222 lab=park_b}
+C {lab_pin.sym} 80 200 0 0 {name=l223 lab=park}
+C {lab_pin.sym} 120 230 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 120 200 0 1 {name=l225 lab=vss}
+T {stage pull-up: minimum pfet holds stage at vdd under the park. With outb at outa M6 leaves stage 0.3 V under vdd at ff 1.98 V 70 C, where M8 then conducts about 1.2 uA} 560 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MKS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 290 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 580 320 0 0 {name=l227 lab=park_b}
+C {lab_pin.sym} 620 350 0 1 {name=l228 lab=stage}
+C {lab_pin.sym} 620 320 0 1 {name=l229 lab=vdd}

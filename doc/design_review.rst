@@ -337,3 +337,109 @@ the pixel and the trim array extracted, at the corner named.
      - ``make crossings`` (doc/crossings.rst), whose gain bench gives the
        code error of the clamp and comparator alone, and the convert bench
        at every corner in the check.
+
+7. Review of the drawn core
+===========================
+
+The drawn core (pixel, trim array and comparator extracted) was measured on
+a clean clone, in single benches and at a fifth corner, sf 1.62 V 0 C with
+high passives. Its findings, the repair taken at each cause and the run that
+covers it are listed in the following table. Before-figures are from
+revision 50a40dc, after-figures from the clean-clone run of revision
+@REVISION@ named in the README, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - 7.1
+     - In a clean clone under a path with capitals and an empty HOME, the
+       power bench printed no result and the column configuration ended in
+       ERROR. ngspice lowercases a deck's text, quoted paths too, so the
+       absolute path of the Icarus image in the d_cosim line named a file
+       that does not exist. The trim deck's .include lines had the same
+       fault.
+     - Every deck that the project composes (power, trim, model) links
+       the files it reads into its run folder under lowercase names and
+       reads them by those names (tuned_column/deck.py).
+     - tests/test_deck.py composes each deck under a root with capitals and
+       checks that every path ngspice reads, lowercased, names a file. The
+       clean-clone run of .ci/run named in the README ran under
+       @CLONE_PATH@.
+   * - 7.2
+     - The merged tail and sink units carried m=200 and m=100 without
+       mult, so a mismatch run drew each at one unit's threshold sigma, 14
+       and 10 times too large.
+     - The merged device carries mult=N as well as m=N, as the schematic
+       does.
+     - tests/test_units.py. Over 30 samples on the comparator as drawn
+       before the revision, the offset sigma read 3.567, 3.663 and 3.620 mV
+       at tt, ss_cold and ff_hot before the repair and 3.560, 3.662 and
+       3.589 mV after it. The tail and the sink are common to both sides,
+       so their error moves the offset little. The spread of the trim step
+       over the samples fell from 0.066 to 0.017 mV sigma.
+   * - 7.3
+     - The mid-scale drift was read on the clock edge where convert falls
+       and sel falls with it, so it caught the keeper lifting the line:
+       50.8 LSB and, on a rerun, 10.3 LSB at sf 1.62 V 0 C, while the line
+       had moved 0.03 mV 20 ns earlier.
+     - The convert bench reads the end of the drift 1022 clocks after
+       convert rises, two clocks before the edge, at the clock phase of its
+       start, and stops if convert does not fall within three clocks of
+       that reading.
+     - convert: ``hold_drift_lsb`` 0.064 LSB at sf 1.62 V 0 C (signoff sim
+       at that corner on the comparator as drawn before the revision),
+       and ``column_hold`` at every corner and crossing in the runs named.
+   * - 7.4
+     - The trim array's unit nodes hung on outb through the on switches, so
+       the decision delay followed the trim code (84 to 169 ns at tt), and
+       the rows tested code 16 only.
+     - Each side's switches join one summing node, which reaches outa or
+       outb through one common-gate lvt device 0.42/1 with its gate on
+       outa. C(outb) then moves 0.8 % over the 32 codes (23.6 to 23.8 fF,
+       extracted, at tt) against 15.3 % before, measured at 30 MHz.
+       The couplings between unit buses, not C(outb) alone, had set most
+       of the old spread.
+     - decision: ``decision_delay_worst``, a row of the design's own at
+       300 ns on the slowest code of the sweep (code 10), at every corner
+       and crossing. ``make trim-load`` records C(outb) and the delay at
+       every code (doc/records/trim_load.csv).
+   * - 7.5
+     - At sf 1.62 V 0 C the mid-scale code was 8.27 LSB off (limit 6), and
+       the gain bench's 0.21 V step read +6.24 LSB. The pair had about
+       0.10 V of drain-source voltage at a dark line's trip.
+     - The load (lvt 14/4) and the second stage (lvt 2.5/1) were widened
+       together, which lifts outa and outb at the trip by about 60 mV.
+     - gain: ``pair_headroom`` (at least 0.15 V over trim codes 0, 16 and
+       31), ``gain_code_error`` (within 2 LSB) and ``trip_shift`` (at most
+       0.5 mV at the gates, dark to full scale), rows of the design's own
+       at every corner and crossing. sf_cold_low joins the crossings.
+   * - 7.6
+     - Over 30 other seeds at ss_cold the offset at code 16 was -2.0 mV on
+       average with a sigma of 3.95 mV, against about 13.4 mV a side of
+       span, so the span reached 2.9 sigma on one side. outb leaving its
+       floor at the park's release kicked the inputs apart by 4.6 to
+       5.3 mV at the gates.
+     - The park switch ties outb to outa instead of the tail, so both pair
+       devices are saturated at the same drain voltage when park falls and
+       the release kicks nothing apart. The MOS neutralisers gave way to
+       two cross-coupled MIM capacitors of 1 by 1 um (inp to outb, inn to
+       outa), balanced in the layout against the drain straps. The pair
+       grew to lvt 7.7/2.2, area 1.21 times, which the trim step's window
+       allows, and the load to 14/4, area 2 times.
+     - trim: ``offset_nominal`` (within 1 mV at code 16) and
+       ``offset_sigma_limit`` (at most 3.3 mV over 30 samples), at every
+       corner, and ``offset_nominal`` at every crossing.
+   * - 7.7
+     - The comparator and the trim array were drawn for the earlier
+       circuits.
+     - Both were redrawn: the pair and load common-centroid rows with
+       dummies, the capacitors mirrored, and the trim units around their
+       centroid with the two common-gate devices mirrored beside the
+       summing rails.
+     - The comparator and offset_trim configurations (DRC, LVS,
+       extraction and their rows) and the fault ``load_row_mirrored``.

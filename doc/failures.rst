@@ -177,6 +177,58 @@ with its cause and the fix taken.
        took full scale to about 0.75 V, below the plan's 0.8 V input range,
        and bent the trim curve at tt to a step 20.6 % off its mean at code
        8, against 18.6 % at 1.25 V.
+   * - With outb parked at the tail, fixed cross-coupled capacitors of 8
+       fF left -20.5 mV at code 16 and a trip error of 5 to 12 mV at tt and
+       ff_hot, and 20 fF latched on the full-scale line.
+     - M2 starts every line at zero drain-source voltage and releases about
+       5 fC of channel charge onto inn as it saturates at the trip. A fixed
+       capacitor large enough to cancel that charge closes a loop of
+       positive feedback.
+     - Park ties outb to outa, so both pair devices leave the park
+       saturated at one drain voltage. The cross-coupled capacitors stay at
+       the kit's smallest MIM (1 by 1 um) for the gate-drain kick alone.
+   * - MOS neutralisers scaled to the larger pair (2.4/2 to 3.4/2.4) left
+       -2 to -5 mV at code 16, a code error of -2 to -5 LSB at tt and a
+       trip shift of 1.1 to 1.65 mV.
+     - Their channel charge follows the pair's overdrive, while the kick
+       follows outb's travel, which grows from dark to full scale.
+     - As above.
+   * - A pair of 7/2 gave a trim step of 0.767 mV at ss_cold, and one of
+       8.4/2.4 a step of 1.050 mV at ff_hot.
+     - The pair's gate capacitance against the clamp capacitors sets the
+       attenuation, and its gm sets the step, so the step's window of 0.80
+       to 1.0 mV bounds the pair's area.
+     - lvt 7.7/2.2 in two fingers, 1.21 times the area, not the 1.5 times
+       aimed at. The offset sigma still falls to 2.7 to 2.9 mV.
+   * - The drawn comparator's trim step read 1.043 mV at ff_hot against
+       0.967 mV on its schematic, and 1.0015 mV with the couplings exactly
+       balanced.
+     - The pair's drain straps ran beside their own gates, so inn coupled
+       0.45 fF more to outb than inp did, and inp 0.53 fF more to outa than
+       inn. That is Miller charge that the cross-coupled capacitors do not
+       cancel.
+     - A metal 4 plate over each rising metal 3 strap balances the
+       couplings to within 0.08 fF, slightly over the pair's own: 0.995 mV
+       extracted at ff_hot.
+   * - Widening or shortening the trim array's common-gate devices (1/1 to
+       4/1, 0.42/0.5, 1/0.5) raised the trim step at ss_cold by 0.3 to 1 %
+       only.
+     - The units lose current at the lower drain voltage below the common
+       gates through channel-length modulation (about 10 % a volt), not
+       through a knee that 80 mV more would clear.
+     - Units of 0.5/8, whose current the kit gives 1.094 times that of
+       0.42/7 at ss_cold and 0.965 times at ff_hot: step 0.858, 0.870 and
+       0.937 mV at tt, ss_cold and ff_hot on the schematic.
+   * - A second stage of lvt 3/1 to 5/1, to put the parked stage at its
+       rail, moved the code error at sf 1.62 V 0 C to -1.0 to -2.04 LSB and
+       the offset at code 16 to -1.1 to -1.7 mV, and the crowbar stayed at
+       codes 18 and 19.
+     - The parked comparator's stage sat off its rail at ff_hot because the
+       lvt park switch, with 0.48 V of gate drive at outa's 1.50 V, holds
+       outb to outa through about 1 MOhm, so a few units of trim imbalance
+       lift outb past the second stage's trip. A stronger second stage
+       moves that code by one or two.
+     - @PARK_FIX@
 
 2. Benches and logic
 ====================
@@ -293,6 +345,12 @@ in the following table.
        compared it in ``if``, which ngspice evaluates as vector names.
      - The loop runs over the column steps 0 and 0.21 V and keeps a numeric
        index, which picks the record names.
+   * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
+       100 kHz.
+     - 1 MHz sits on the second stage's pole, and below 100 kHz the first
+       stage's Miller gain multiplies the coupling to outa.
+     - The trim_load bench reads outb's admittance at 30 MHz, where the
+       node's own capacitance dominates.
 
 3. Model and logic flow
 =======================

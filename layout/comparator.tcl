@@ -398,6 +398,62 @@ foreach {x top} [list -15.9 $ring_high -11.2 $ring_high \
 }
 
 # ----------------------------------------------------------------------------
+# Park transmission gate and park inverter
+# ----------------------------------------------------------------------------
+# MKP and the inverter that drives its gate sit right of the second stage,
+# in an extension of the load's n-well. outb and outa reach MKP over the
+# stage strap, the only crossing of outb with stage.
+set tg_x      19.5
+set tg_y       3.4
+set inv_x     21.5
+set inv_n_y    1.6
+set park_in_x 22.4
+set stage_link_y 6.9
+
+rect nwell 17.30 2.60 23.00 $load_y+8.9
+
+fingers pdiff pfetlvt pdc $tg_x $tg_y 2 {0.35}
+rect poly $tg_x-0.175 $tg_y-0.615 $tg_x+0.175 $tg_y
+gate_pad $tg_x $tg_y-0.45 0
+rect m2 14.92 $outb_y $tg_x-0.19 $outb_y+0.32
+via $tg_x-0.32 $outb_y
+rect m2 13.00 $outa_y $tg_x+0.45 $outa_y+0.32
+rect m1 $tg_x+0.19 $tg_y+2 $tg_x+0.45 $outa_y+0.32
+via $tg_x+0.32 $outa_y
+
+fingers pdiff "" pdc $inv_x $tg_y 0.42 {0.15}
+fingers ndiff "" ndc $inv_x $inv_n_y 0.42 {0.15}
+rect poly $inv_x-0.075 $inv_n_y+0.42 $inv_x+0.075 $tg_y
+rect poly $inv_x-0.075 2.55 $park_in_x 2.85
+gate_pad $park_in_x 2.70
+
+# park_b from the inverter's left contacts to MKP's gate
+rect li $tg_x $tg_y-0.535 $inv_x-0.135 $tg_y-0.365
+rect li $inv_x-0.305 $inv_n_y+0.42 $inv_x-0.135 $tg_y
+
+# MKS above the inverter's pfet, its gate on park_b and its drain on stage
+set pull_y 4.4
+fingers pdiff "" pdc $inv_x $pull_y 0.42 {0.15}
+rect poly $inv_x-0.075 $pull_y+0.42 $inv_x+0.075 $pull_y+1.05
+gate_pad $inv_x $pull_y+1.05 0
+rect li 20.20 $pull_y+0.965 $inv_x $pull_y+1.135
+rect li 20.20 $tg_y-0.535 20.37 $pull_y+1.135
+rect m1 $inv_x-0.35 $pull_y $inv_x-0.09 $stage_link_y+0.32
+via $inv_x-0.22 $stage_link_y
+rect m2 $stage_x-0.13 $stage_link_y $inv_x-0.09 $stage_link_y+0.32
+via $stage_x $stage_link_y
+
+# park, vdd and vss
+rect m2 11.33 $park_y $park_in_x+0.13 $park_y+0.32
+rect m1 $park_in_x-0.13 2.535 $park_in_x+0.13 $park_y
+via $park_in_x $park_y
+rect m1 $inv_x+0.09 $tg_y $inv_x+0.35 $rail_y+0.4
+rect m1 17.10 $rail_y $inv_x+0.35 $rail_y+0.4
+rect m1 $inv_x+0.09 $ring_top-0.02 $inv_x+0.35 $inv_n_y+0.42
+rect li 17.20 $ring_top-0.02 $inv_x+0.35 $ring_top+0.32
+rect mcon $inv_x+0.135 $ring_top+0.065 $inv_x+0.305 $ring_top+0.235
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 pin vdd   m1 1 -13.20 $rail_y 17.10 $rail_y+0.4
