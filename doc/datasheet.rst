@@ -40,9 +40,12 @@ select needs no boosted level. Both comparator inputs are coupled through
 matched 200 fF MIM capacitors and clamped to ``vref`` (1.25 V) in the same
 phase. Clamp charge, reference noise and capacitive attenuation then appear
 on both inputs and cancel to first order, so one code is 0.5 mV at the
-column line whatever the attenuation. A park switch holds the comparator's
-second-stage input at its floor while the clamp is closed, so every column
-leaves the clamp from the same state.
+column line whatever the attenuation. While the clamp is closed a
+transmission gate ties the comparator's outb to outa and a pull-up holds its
+second stage high, so every column leaves the clamp from the same balanced
+state and the output inverter draws nothing. The offset trim steers its
+units between outa and outb through one common-gate device a side, so the
+load on outb, and with it the decision delay, does not follow the code.
 
 The column's main figures are given in the following table, at the worst
 of the three corners of the check. Section 4 gives every figure at every
@@ -59,13 +62,13 @@ corner.
      - 0.562 V (ss_cold)
      - at least 0.3 V
    * - Comparator offset after trim, 30 samples
-     - 0.570 mV (ff_hot)
+     - 0.537 mV (ff_hot)
      - at most 1 mV
-   * - Decision delay at 5 mV overdrive
-     - 214 ns (ff_hot)
+   * - Decision delay at 5 mV overdrive, code 16 and slowest code
+     - 216 ns and 254 ns (ff_hot)
      - at most 300 ns
    * - Readout noise, column-referred
-     - 397 uV (ff_hot)
+     - 377 uV (ff_hot)
      - at most 600 uV
    * - Power during conversion
      - 18.4 uW (tt)
@@ -278,8 +281,8 @@ Every figure is held at the three corners given in the following table.
      - low
 
 The figures below come from the ``make check`` run of ``.ci/run`` on a clean
-clone of revision @REVISION@ on 2026-12-25, under a path with capital
-letters and with an empty HOME (exit 0, wall time @WALL@ s on 8 cores). In
+clone of revision 9e1f17c on 2026-12-25, under a path with capital
+letters and with an empty HOME (exit 0, wall time 1524 s on 8 cores). In
 that run the pixel, the offset trim array and the comparator are layouts
 extracted by Magic (capacitance only), and the column line, the column
 bias, the clamp and the kit's cells are schematics. That netlist is named
@@ -402,7 +405,7 @@ give the step, and the code that cancels the offset is estimated from them.
 A mismatch sample can leave almost no step where the largest bit turns, so
 the search then walks from the estimate to the sign change of the offset,
 measures the estimate's neighbours, and keeps the code of smallest offset.
-On the check's 90 mismatch samples and three nominal runs it used 5 to 9
+On the check's 90 mismatch samples and three nominal runs it used 4 to 9
 runs of the trim deck a column, and no offset lay beyond the span.
 
 The trim's figures over the 30 mismatch samples of the check run are given
@@ -417,25 +420,25 @@ in the following table. The offset at code 16 is referred to the ramp.
      - ss_cold
      - ff_hot
    * - Offset at code 16, nominal devices
+     - -0.49 mV
+     - -0.36 mV
      - -0.77 mV
-     - -2.28 mV
-     - -0.25 mV
    * - Offset at code 16, mean of the samples
-     - -1.60 mV
-     - -3.10 mV
-     - -1.16 mV
+     - -0.66 mV
+     - -0.56 mV
+     - -0.93 mV
    * - Offset at code 16, sigma of the samples
-     - 3.57 mV
-     - 3.66 mV
-     - 3.62 mV
+     - 2.94 mV
+     - 2.93 mV
+     - 2.99 mV
    * - Offset after trim, worst sample
      - 0.52 mV
-     - 0.51 mV
-     - 0.57 mV
+     - 0.47 mV
+     - 0.54 mV
    * - Offset codes chosen
-     - 9 to 26
-     - 10 to 28
-     - 9 to 25
+     - 11 to 23
+     - 11 to 24
+     - 12 to 23
    * - Bias codes chosen
      - 5 to 8
      - 6 to 9
@@ -450,8 +453,11 @@ in the following table. The offset at code 16 is referred to the ramp.
 
 The offset against every trim code on nominal devices was recorded by
 ``make trim-curve`` (doc/records/trim_curve.csv), with the drawn blocks
-extracted. Its worst step lies 18.6, 12.1 and 10.8 % off the mean step of
-0.925, 0.886 and 0.985 mV at tt, ss_cold and ff_hot.
+extracted, on revision 9e1f17c. Its worst step lies 4.5, 4.9 and 0.9 % off
+the mean step of 0.914, 0.891 and 0.960 mV at tt, ss_cold and ff_hot, and
+each side of the span from code 16 holds at least 13.3 mV. ``make
+trim-load`` records the comparator's outb load and decision delay at every
+code at tt (doc/records/trim_load.csv).
 
 .. image:: plots/trim_curve.png
    :width: 70 %
@@ -467,8 +473,10 @@ extracted pixel, trim array and comparator, then reads 4096 lines of 10 us
 exposure from dark to past full scale through the column logic's RTL, with
 the offset trim at the code that the model's own trim picks and with noise
 off. Each mismatch sample is fitted the same way and reads one mid-scale
-line with its noise. The run of revision e81c41d on 2026-12-25 took
-10.7 minutes on 8 cores, and its figures are given in the following table.
+line with its noise. The run of revision e81c41d on 2026-12-25, before the
+comparator and the trim array were revised, took 10.7 minutes on 8 cores,
+and its figures are given in the following table. It was not run again on
+the revised front end.
 Light is the photodiode drop for a 5 fF node (photocurrent times exposure
 over 5 fF). The extracted node is 6.16 fF, so one code is about 0.72 mV of
 that drop.
@@ -547,21 +555,21 @@ in the following table and plot.
      - ss_cold
      - ff_hot
    * - Column line through the double sampling
-     - 254 uV
-     - 225 uV
-     - 289 uV
-   * - Clamp 2kT/C
-     - 214 uV
-     - 191 uV
      - 247 uV
+     - 246 uV
+     - 246 uV
+   * - Clamp 2kT/C
+     - 227 uV
+     - 201 uV
+     - 262 uV
    * - Comparator
-     - 92 uV
-     - 79 uV
-     - 112 uV
+     - 105 uV
+     - 102 uV
+     - 113 uV
    * - Readout noise, their sum in power
-     - 345 uV
-     - 305 uV
-     - 397 uV
+     - 351 uV
+     - 333 uV
+     - 377 uV
    * - Pixel reset noise, reported apart
      - 620 uV
      - 582 uV
@@ -588,18 +596,22 @@ their common centroid. The drawn blocks are given in the following table.
      - Area
      - Row in its own configuration (tt, ss_cold, ff_hot)
    * - pixel
-     - 9.92 um2
+     - 9.92 um2 (2.86 by 3.47 um)
      - swing 0.639, 0.562, 0.587 V (at least 0.3 V)
    * - offset_trim
-     - 703.7 um2
-     - trim span 13.67, 12.99, 14.24 mV (at least 12 mV)
+     - 789.4 um2 (45.25 by 17.45 um)
+     - trim span 13.38, 13.04, 14.01 mV (at least 12 mV)
    * - comparator
-     - 1752.6 um2
-     - decision delay 100.9, 76.4, 125.5 ns (at most 300 ns)
+     - 2251.5 um2 (47.43 by 47.48 um)
+     - decision delay 116.9, 70.2, 165.0 ns (at most 300 ns)
 
 The comparator's own configuration loads it with the trim array's
-schematic. In the column the extracted trim array's wiring loads outa and
-outb, which makes the column's decision delay the larger.
+schematic, and the trim array's with the comparator's schematic. In the
+column both are extracted, so the column's decision delay is the larger.
+The comparator grew from 42.2 by 41.6 um with the larger pair and load, the
+capacitors and the park's transmission gate. The trim array's units are
+0.5/8 um, and its two common-gate devices sit mirrored beside the summing
+rails.
 
 .. image:: plots/pixel.png
    :width: 30 %
@@ -636,8 +648,9 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
        selected during the conversion. The model carries the drift.
 
 The crossings record (doc/crossings.rst) runs each block's shortest bench
-at ss 1.62 V 0 C with low passives, ff 1.62 V 70 C and ff 1.98 V 70 C with
-high passives. It was last run before the model and the logic's flow were
-added, which change no circuit. The power at ss_cold and ff_hot, the
-schematic side of the extracted blocks, and the routed logic in the
-column's power bench were not run in the check.
+at ss 1.62 V 0 C with low passives, sf 1.62 V 0 C with high passives, ff
+1.62 V 70 C and ff 1.98 V 70 C with high passives, on revision 9e1f17c. The
+power at ss_cold and ff_hot and the routed logic in the column's power bench
+were not run in the check. The transfer of section 6 and its plot come from
+the model fitted on revision e81c41d, before the comparator and the trim
+array were revised, and were not run again on this revision.

@@ -346,7 +346,7 @@ a clean clone, in single benches and at a fifth corner, sf 1.62 V 0 C with
 high passives. Its findings, the repair taken at each cause and the run that
 covers it are listed in the following table. Before-figures are from
 revision 50a40dc, after-figures from the clean-clone run of revision
-@REVISION@ named in the README, unless the entry names another run.
+9e1f17c named in the README, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ revision 50a40dc, after-figures from the clean-clone run of revision
      - tests/test_deck.py composes each deck under a root with capitals and
        checks that every path ngspice reads, lowercased, names a file. The
        clean-clone run of .ci/run named in the README ran under
-       @CLONE_PATH@.
+       /tmp/Issue12/Main.
    * - 7.2
      - The merged tail and sink units carried m=200 and m=100 without
        mult, so a mismatch run drew each at one unit's threshold sigma, 14
@@ -405,8 +405,10 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        The couplings between unit buses, not C(outb) alone, had set most
        of the old spread.
      - decision: ``decision_delay_worst``, a row of the design's own at
-       300 ns on the slowest code of the sweep (code 10), at every corner
-       and crossing. ``make trim-load`` records C(outb) and the delay at
+       300 ns on the slowest code of the sweep (code 10; the largest load,
+       code 0, is 0.8 % above the least), at every corner and crossing.
+       The check's run read 174, 81 and 254 ns there, and 150, 78 and 216
+       ns at code 16, at tt, ss_cold and ff_hot. ``make trim-load`` records C(outb) and the delay at
        every code (doc/records/trim_load.csv).
    * - 7.5
      - At sf 1.62 V 0 C the mid-scale code was 8.27 LSB off (limit 6), and
@@ -417,23 +419,32 @@ revision 50a40dc, after-figures from the clean-clone run of revision
      - gain: ``pair_headroom`` (at least 0.15 V over trim codes 0, 16 and
        31), ``gain_code_error`` (within 2 LSB) and ``trip_shift`` (at most
        0.5 mV at the gates, dark to full scale), rows of the design's own
-       at every corner and crossing. sf_cold_low joins the crossings.
+       at every corner and crossing. sf_cold_low joins the crossings
+       (doc/crossings.rst), where the convert bench's code error is held to
+       the specification's 6 LSB.
    * - 7.6
      - Over 30 other seeds at ss_cold the offset at code 16 was -2.0 mV on
        average with a sigma of 3.95 mV, against about 13.4 mV a side of
        span, so the span reached 2.9 sigma on one side. outb leaving its
        floor at the park's release kicked the inputs apart by 4.6 to
        5.3 mV at the gates.
-     - The park switch ties outb to outa instead of the tail, so both pair
-       devices are saturated at the same drain voltage when park falls and
-       the release kicks nothing apart. The MOS neutralisers gave way to
+     - The park ties outb to outa instead of the tail, through a
+       transmission gate (the lvt switch and an lvt pfet 2/0.35 driven by an
+       inverter inside the comparator), and a pfet holds the second stage
+       high while parked. Both pair devices are then saturated at the same
+       drain voltage when park falls, and the release kicks nothing apart. The MOS neutralisers gave way to
        two cross-coupled MIM capacitors of 1 by 1 um (inp to outb, inn to
        outa), balanced in the layout against the drain straps. The pair
        grew to lvt 7.7/2.2, area 1.21 times, which the trim step's window
        allows, and the load to 14/4, area 2 times.
      - trim: ``offset_nominal`` (within 1 mV at code 16) and
        ``offset_sigma_limit`` (at most 3.3 mV over 30 samples), at every
-       corner, and ``offset_nominal`` at every crossing.
+       corner, and ``offset_nominal`` at every crossing. The check's run
+       read -0.49, -0.36 and -0.77 mV at code 16, a sigma of 2.94, 2.93
+       and 2.99 mV, and a worst trimmed offset of 0.52, 0.47 and 0.54 mV at
+       tt, ss_cold and ff_hot, so 3.5 sigma plus the nominal offset (11.2
+       mV at the worst) lies inside each side of the span (at least 13.3
+       mV in ``make trim-curve``).
    * - 7.7
      - The comparator and the trim array were drawn for the earlier
        circuits.

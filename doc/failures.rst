@@ -228,7 +228,15 @@ with its cause and the fix taken.
        outb to outa through about 1 MOhm, so a few units of trim imbalance
        lift outb past the second stage's trip. A stronger second stage
        moves that code by one or two.
-     - @PARK_FIX@
+     - A transmission gate for the park (an lvt pfet 2/0.35 beside the
+       switch, from an inverter on park inside the comparator) holds outb
+       within 2.6 mV of outa at every code and corner, and a pfet 0.42/0.15
+       from the supply holds the stage high while parked, because the
+       stage still sat 0.26 to 0.68 V below the supply with the gate alone
+       and the output inverter drew 1.16 uA at ff_hot. The clamp current
+       fell from 12.39 to 11.35 uA at ff_hot, and the span at ss_cold,
+       which the code-dependent parked outb had cut to 11.41 mV, rose to
+       13.04 mV.
 
 2. Benches and logic
 ====================

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tuned_column.deck import DeckError, environment
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "column_logic.sv"]
 CELLS = ROOT / "build" / "logic" / "column_logic.v"
@@ -52,13 +54,6 @@ def judged(text, returncode, figure, what):
     if returncode != 0 and values[figure] == 0:
         raise LogicError(f"{what}: vvp exited with {returncode} but reported no {figure}")
     return values
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LogicError(f"{name} is not set")
-    return value
 
 
 # -----------------------------------------------------------------------------
@@ -112,7 +107,7 @@ def main(argv=()):
         kit_verilog = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
         folder.mkdir(parents=True, exist_ok=True)
         results = {view: run_view(folder, view, kit_verilog) for view in ("rtl", "cells")}
-    except LogicError as error:
+    except (LogicError, DeckError) as error:
         print(f"logic failed: {error}", file=sys.stderr)
         return 1
 
