@@ -646,6 +646,16 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
      - 2.15 LSB at ff_hot; 2.11 and 2.13 LSB at the two ff crossings
      - The same leakage moves a mid-scale photodiode while the row stays
        selected during the conversion. The model carries the drift.
+   * - Trip shift, dark to full scale, at the crossing ff 1.98 V 70 C with
+       high passives (at most 0.5 mV)
+     - 1.15 mV, gain code error +1.36 LSB
+     - Found by the crossings record after the park became a transmission
+       gate. It is met at the three corners of the check (at most 0.09
+       mV) and at the other crossings. Not yet worked.
+   * - Trim step at the crossing sf 1.62 V 0 C (0.80 to 1.0 mV)
+     - 0.792 mV
+     - The trim units' current falls with slow n devices at 0 C. Met at
+       the corners of the check (at least 0.886 mV). Not yet worked.
 
 The crossings record (doc/crossings.rst) runs each block's shortest bench
 at ss 1.62 V 0 C with low passives, sf 1.62 V 0 C with high passives, ff
