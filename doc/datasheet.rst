@@ -320,7 +320,7 @@ extracted netlist, the model's trip shift through the model's fit to it.
 ---------------------------
 
 Every row is run once more with every drawn block as its schematic by
-``make schematic-rows`` (@SCHEMATIC_RUN@). Both runs are given side by side
+``make schematic-rows`` (revision 9e1f17c, in the checkout beside the clean clone). Both runs are given side by side
 in the following table.
 
 .. include:: records/rows_side_by_side.rst

@@ -400,13 +400,14 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        the rows tested code 16 only.
      - Each side's switches join one summing node, which reaches outa or
        outb through one common-gate lvt device 0.42/1 with its gate on
-       outa. C(outb) then moves 0.8 % over the 32 codes (23.6 to 23.8 fF,
-       extracted, at tt) against 15.3 % before, measured at 30 MHz.
+       outa. C(outb) then moves 0.6 % over the 32 codes (30.25 to 30.43 fF
+       with the comparator and the trim array extracted, at tt, in ``make
+       trim-load``) against 15.3 % before, measured at 30 MHz.
        The couplings between unit buses, not C(outb) alone, had set most
        of the old spread.
      - decision: ``decision_delay_worst``, a row of the design's own at
        300 ns on the slowest code of the sweep (code 10; the largest load,
-       code 0, is 0.8 % above the least), at every corner and crossing.
+       code 0, is 0.6 % above the least), at every corner and crossing.
        The check's run read 174, 81 and 254 ns there, and 150, 78 and 216
        ns at code 16, at tt, ss_cold and ff_hot. ``make trim-load`` records C(outb) and the delay at
        every code (doc/records/trim_load.csv).

@@ -174,8 +174,8 @@ that netlist. The following targets make records outside the check.
 | `make trim-curve` | offset against every trim code at tt, ss_cold and ff_hot, nominal devices (doc/records/trim_curve.csv, doc/plots/trim_curve.png) | 18 minutes on 6 cores beside the check run |
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
 | `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at four corner crossings (doc/crossings.rst, doc/records/crossings.csv) | 37 minutes on 4 cores beside the check run |
-| `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | @TRIM_LOAD_TIME@ |
-| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | @SCHEMATIC_TIME@ |
+| `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | 45 minutes on 2 cores beside the check run |
+| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 43 minutes on 4 cores beside the check run |
 | `make datasheet-tables` | the datasheet's row tables from a finished check run and a finished `make schematic-rows` (doc/records/rows_*.csv and rows_*.rst) | seconds |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
 | `make transfer` | the model over every code at tt, ss_cold and ff_hot, with DNL and INL, and the mid-scale code over 30 mismatch samples (doc/records/transfer.csv, transfer_summary.csv, code_spread.csv) | 11 minutes on 8 cores |
