@@ -6,12 +6,15 @@
 
 module logic_tb;
 
-  localparam int  NONE      = -1;
-  localparam int  OUTPUT_NS = 5;
-  localparam real DARK      = 0.0;
-  localparam real MID       = 150e-12;
-  localparam real BRIGHT    = 1.5e-9;
-  localparam int  ZERO_TRIM = 16;
+  localparam int  NONE         = -1;
+  localparam int  OUTPUT_NS    = 5;
+  localparam real DARK         = 0.0;
+  localparam real MID          = 150e-12;
+  localparam real NEAR         = 350e-12;
+  localparam real TOP          = 357e-12;
+  localparam real BRIGHT       = 1.5e-9;
+  localparam int  ZERO_TRIM    = 16;
+  localparam int  PROBE_CLOCKS = 4;
 
   logic       clk      = 1'b0;
   logic       rst_n    = 1'b0;
@@ -121,7 +124,7 @@ module logic_tb;
     start       = 1'b1;
     probe_at    = 30 + 10 * length_us + 3;
     park_end    = length_us == 0 ? 31 : 40;
-    convert_at  = probe_at + 3;
+    convert_at  = probe_at + PROBE_CLOCKS + 2;
     end_at      = convert_at + 1024;
     in_range    = 1'b0;
     seen_low    = 1'b0;
@@ -135,7 +138,7 @@ module logic_tb;
       phases   = {sel, rst, clamp, park, strobe, probe, convert};
       expected = {edge_index < end_at, edge_index < 10, edge_index < 30, edge_index < park_end,
                   edge_index >= 30 && edge_index < probe_at - 3,
-                  edge_index == probe_at,
+                  edge_index >= probe_at && edge_index < probe_at + PROBE_CLOCKS,
                   edge_index >= convert_at && edge_index < end_at};
       if (phases !== expected)
         fail(name, $sformatf("edge %0d: sel rst clamp park strobe probe convert %b, expected %b",
@@ -146,7 +149,7 @@ module logic_tb;
       @(negedge clk);
       start = (next_follows && edge_index >= end_at - 1) || edge_index == stray_start;
 
-      if (edge_index == probe_at + 1)
+      if (edge_index == probe_at + PROBE_CLOCKS)
         in_range = cmp_s1;
       if (convert) begin
         if (!cmp_s1)
@@ -214,6 +217,8 @@ module logic_tb;
     hold_result("dark");
     read_line("mid-scale",      10,  MID,    16,   300,   800);
     hold_result("mid-scale");
+    read_line("near the top",   10,  NEAR,   16,   960,   1022);
+    read_line("top of range",   10,  TOP,    16,   990,   1022);
     read_line("over-range",     10,  BRIGHT, 16,   1023,  1023);
     hold_result("over-range");
     read_line("dark trim 14",   10,  DARK,   14,   10,    60);

@@ -11,7 +11,7 @@ Column power over one mid-scale line, logic in d_cosim
 .param mid      = 150p
 .param vramp0   = 0.9
 .param pedestal = 10m
-.param fullscale = 512m
+.param probe_dip = 518m
 .param slope    = {0.5m/tclock}
 
 * ----------------------------------------------------------------------------
@@ -84,7 +84,7 @@ Cpedestal ped     0   3p
 Bfall     0 fall     I = {slope} * 1n * (v(convert) > {vdd/2} ? 1 : 0) - 1e-2 * v(fall) * v(clamp_drive) / {vdd}
 Cfall     fall     0   1n
 Rfall     fall     0   1T
-Bprobe    probe_raw 0 V = {fullscale} * v(probe) / {vdd}
+Bprobe    probe_raw 0 V = {probe_dip} * v(probe) / {vdd}
 Rprobe    probe_raw dip 10k
 Cprobe    dip       0   3p
 Bramp     ramp_drive 0 V = {vramp0} + v(ped) - v(fall) - v(dip)

@@ -9,11 +9,11 @@ Column logic as kit cells, supply charge per clock over a window
 .param tclock   = 100n
 .param tedge    = 2n
 
-* Exposure 0 and a start sampled at 350 ns put convert high at 3.95 us. The
-* comparator answers the probe one clock after it and fires after @FIRE@
-* clocks of the conversion, so the capture holds count @FIRE@ + 1.
-.param tconvert = 3.95u
-.param tprobe   = 3.752u
+* Exposure 0 and a start sampled at 350 ns put convert high at 4.25 us. The
+* comparator answers the probe as it ends and fires after @FIRE@ clocks of
+* the conversion, so the capture holds count @FIRE@ + 1.
+.param tconvert = 4.25u
+.param tprobe   = 4.052u
 .param tfire    = {tconvert + (@FIRE@ + 1) * tclock + 2n}
 .param tstop    = @STOP@
 .csparam tconvert = {tconvert}

@@ -191,18 +191,25 @@ edges from the edge that takes ``start``.
      - ``strobe`` high, clamp open; ``park`` falls at edge 40 (at edge 31
        when E is 0)
    * - probe
-     - 33 + 10 E
-     - ``probe`` high for one clock, three clocks after the strobe falls
+     - 33 + 10 E to 37 + 10 E
+     - ``probe`` high for four clocks, from three clocks after the strobe
+       falls
    * - conversion
-     - 36 + 10 E to 1060 + 10 E
+     - 39 + 10 E to 1063 + 10 E
      - ``convert`` high, the shared count runs from 0 to 1023
    * - done
-     - from 1060 + 10 E
+     - from 1063 + 10 E
      - ``sel`` low, ``valid`` high, ``code`` and ``over`` held
 
-E is the ``exposure`` input in microseconds. The logic samples the
-synchronised comparator two clocks after ``probe`` rises. A line whose
-comparator does not answer the probe is over-range. Inside the conversion
+E is the ``exposure`` input in microseconds. The first synchroniser stage
+samples the comparator on the edge at which ``probe`` falls, and the logic
+reads the synchronised answer two clocks later. A line whose comparator
+does not answer the probe is over-range. The probe level lies 12 codes
+beyond the full-scale end and stands for four clocks, so a line that reads
+code 1023 leaves the comparator at least 6 mV of overdrive and about 370 ns
+to leave saturation, against a decision delay of at most 300 ns at 5 mV. A
+line within those 12 codes passes the probe, never trips, and ends at 1023
+with ``over`` set. Inside the conversion
 the capture is armed only after the synchronised comparator has been seen
 low, and the count is latched at its first rising edge. An over-range line,
 or one whose comparator never rises after a low, ends with code 1023 and
@@ -229,7 +236,7 @@ table.
      - rest plus a 10 mV pedestal
      - within 30 ns
    * - ``probe`` high
-     - pedestal minus 512 mV, the full-scale end
+     - pedestal minus 518 mV, 12 codes beyond the full-scale end of 512 mV
      - within 30 ns, back within 30 ns after ``probe`` falls
    * - ``convert`` high
      - falls 0.5 mV per clock from the pedestal
@@ -301,6 +308,9 @@ The rows of the specification are given in the following table.
 
 .. include:: records/rows_specification.rst
 
+The swing is the pixel's transfer with the photodiode swept below ground.
+At ff_hot a line read does not hold it until its decision (section 9).
+
 The offset is referred to the ramp, so it includes the clamp's attenuation
 at the comparator inputs. The power is the column's supply current over the
 whole conversion of a mid-scale line, with the 2 uA reference, plus the
@@ -329,8 +339,9 @@ in the following table.
 ---------
 
 The column logic's figures are given in the following table. The logic
-bench reads 17 lines through the column model on the RTL and again on the
-synthesised kit-cell netlist: dark, mid-scale and over-range lines, offset
+bench reads 19 lines through the column model on the RTL and again on the
+synthesised kit-cell netlist: dark and mid-scale lines, two lines near the
+top of the range (codes 1003 and 1020 in the model), an over-range line, offset
 trim at 14, 18 and 31, exposures of 0 and 255 us, lines back to back, a
 start during a line, and a reset during the exposure and during the
 conversion. It checks the phase of every output at every clock, and the
@@ -346,7 +357,7 @@ synchroniser samples it.
      - Value
    * - Logic bench failures, RTL and kit cells
      - none
-     - 0, over 17 lines on each
+     - 0, over 19 lines on each
    * - Outputs unknown after reset, RTL and kit cells
      - none
      - 0
@@ -511,10 +522,11 @@ that drop.
      - 1.63 LSB, 552 to 559
 
 The sweep puts about four lines in a code, so each DNL figure carries up to
-a quarter of an LSB from the sweep itself. At ff_hot the top of the range
-bends down by 24 LSB, because the reset device's off current at 70 C
-recharges a bright photodiode while the row stays selected through the
-conversion (section 9). The residual plotted below is taken from each
+a quarter of an LSB from the sweep itself. At ff_hot a bright line is not
+held until its decision, because the reset device's off current at 70 C
+recharges the photodiode while the row stays selected through the
+conversion (section 9). Lines near full scale fail there, and the top codes
+are not reached. The residual plotted below is taken from each
 corner's best-fit straight line of code against light.
 
 .. image:: plots/transfer.png

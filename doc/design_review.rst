@@ -265,9 +265,10 @@ the pixel and the trim array extracted, at the corner named.
      - At 70 C the off reset device recharged an over-exposed photodiode
        (code 911 with ``over`` clear at ff_hot), and a mid-scale one drifted
        2.1 LSB.
-     - The logic raises ``probe`` for one clock 3 clocks after the strobe
-       falls, while the ramp stands at its full-scale end. A line whose
-       comparator does not answer the probe ends as 1023 with ``over`` set.
+     - The logic raises ``probe`` for four clocks 3 clocks after the strobe
+       falls, while the ramp stands 12 codes beyond its full-scale end. A
+       line whose comparator does not answer the probe ends as 1023 with
+       ``over`` set.
      - convert: ``over_range_flag`` and ``over_range_code``, met at tt,
        ss_cold and ff_hot. ``column_hold`` reads 2.15 LSB at ff_hot and stays
        in the pending list with ``reset_leakage``.

@@ -353,6 +353,19 @@ in the following table.
        compared it in ``if``, which ngspice evaluates as vector names.
      - The loop runs over the column steps 0 and 0.21 V and keeps a numeric
        index, which picks the record names.
+   * - Lines near the top of full scale read 1023 with ``over`` set. At tt
+       the convert bench's lines aimed at codes 1000 and 1020 both did,
+       31.9 LSB off their column step, in a run of the bench with the
+       earlier logic and probe level.
+     - The logic raised ``probe`` for one clock with the ramp at the
+       full-scale end. A bright line leaves the comparator saturated, and
+       one within 17 to 52 codes of full scale had too little overdrive to
+       answer within that clock. No bench read a line near the top, and the
+       model's DNL and INL were taken between the codes reached.
+     - The probe stands 12 codes beyond full scale for four clocks. The
+       convert bench reads lines aimed at codes 1000 and 1020 at every
+       corner, the logic bench two lines near the top, and the transfer
+       record gives the highest code read without ``over``.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first

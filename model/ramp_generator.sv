@@ -12,9 +12,10 @@ module ramp_generator (
   output real  ramp
 );
 
+  // The probe stands 12 codes beyond the 512 mV full scale.
   localparam real REST_V       = 0.9;
   localparam real PEDESTAL_V   = 0.010;
-  localparam real FULL_SCALE_V = 0.512;
+  localparam real PROBE_V      = 0.518;
   localparam real STEP_V       = 0.0005;
   localparam real SETTLE_NS    = 10.0;
 
@@ -40,7 +41,7 @@ module ramp_generator (
     steps    = 0;
   end
 
-  always @(probe) dip <= #(SETTLE_NS) (probe ? FULL_SCALE_V : 0.0);
+  always @(probe) dip <= #(SETTLE_NS) (probe ? PROBE_V : 0.0);
 
   always @(posedge clk)
     if (convert && !clamp)

@@ -31,8 +31,9 @@ module column_logic (
   localparam logic [7:0] SETTLE_US  = 8'd2;
   localparam logic [9:0] FULL_SCALE = 10'd1023;
   localparam logic [3:0] PROBE_TICK = 4'd2;
-  localparam logic [3:0] JUDGE_TICK = 4'd4;
-  localparam logic [3:0] PROBE_END  = 4'd5;
+  localparam logic [3:0] PROBE_LAST = 4'd5;
+  localparam logic [3:0] JUDGE_TICK = 4'd7;
+  localparam logic [3:0] PROBE_END  = 4'd8;
 
   // --------------------------------------------------------------------------
   // Second synchroniser stage
@@ -156,10 +157,11 @@ module column_logic (
       if (park_end || probing)
         park <= 1'b0;
 
-      // The ramp stands at full scale for the clock after PROBE_TICK. The
-      // comparator's answer needs the two synchroniser stages, so it is read
-      // two clocks later.
-      probe <= probing && tick == PROBE_TICK;
+      // The probe level lies 12 codes beyond full scale and stands for four
+      // clocks, because a line at code 1023 leaves the comparator only 6 mV
+      // to recover from saturation. The first synchroniser stage samples the
+      // answer as probe falls, and the logic reads it two clocks later.
+      probe <= probing && tick >= PROBE_TICK && tick <= PROBE_LAST;
       if (probing && tick == JUDGE_TICK)
         in_range <= cmp_sync;
 

@@ -114,8 +114,8 @@ def test_cosim_lines(built):
 
     starts = {1: 3, 2: 1100, 3: 2200}
     offsets = {"rst_fall": 10, "clamp_fall": 30, "strobe_rise": 30, "strobe_fall": 40,
-               "park_fall": 40, "probe_rise": 43, "probe_fall": 44, "convert_rise": 46,
-               "convert_fall": 1070, "sel_fall": 1070, "valid_rise": 1070}
+               "park_fall": 40, "probe_rise": 43, "probe_fall": 47, "convert_rise": 49,
+               "convert_fall": 1073, "sel_fall": 1073, "valid_rise": 1073}
     for line, start in starts.items():
         assert edge_index(values[f"sel_rise_{line}"]) == start
         for name, offset in offsets.items():

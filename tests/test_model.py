@@ -149,6 +149,22 @@ def test_code_edges_and_linearity():
         transfer.code_edges(light, light, codes[::-1])
 
 
+def test_top_code_is_the_highest_read_without_over():
+    assert transfer.top_code([1000, 1019, 1023, 1023], [0, 0, 1, 1]) == 1019
+    # a line that bends back below full scale, in either order
+    assert transfer.top_code([1019, 1023, 1004], [0, 1, 0]) == 1019
+    assert transfer.top_code([1004, 1023, 1019], [0, 1, 0]) == 1019
+    # code 1023 read by a trip on the last count counts, over does not
+    assert transfer.top_code([1022, 1023, 1023], [0, 0, 1]) == 1023
+
+
+@pytest.mark.parametrize("code, over", [([1023, 1023], [1, 1]), ([1000, 1010], [0]),
+                                        ([1000, 1010], [0, 0.5]), ([], [])])
+def test_top_code_of_a_bad_sweep_fails(code, over):
+    with pytest.raises(transfer.TransferError):
+        transfer.top_code(code, over)
+
+
 # ----------------------------------------------------------------------------
 # Icarus runs of the model
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ column_uw = 1.0e+01
 """
 
 LOGIC_OUTPUT = """
-convert_rise = 3.9518e-06
+convert_rise = 4.2518e-06
 window_clocks = 41.4
 captured = 2.1e+01
 over_at = 0.0

@@ -24,12 +24,12 @@ LOGIC_DECK = ROOT / "benches" / "power_logic.sp"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 CLOCK_HZ = 10e6
-CONVERT_RISE_S = 3.95e-6
+CONVERT_RISE_S = 4.25e-6
 CONVERSION_CLOCKS = 1024
 
 # (clocks of the conversion before the comparator fires, end of the run)
-WINDOW = (20, "8.1u")
-WHOLE = (600, "106.9u")
+WINDOW = (20, "8.4u")
+WHOLE = (600, "107.2u")
 
 
 class PowerError(deck.DeckError):

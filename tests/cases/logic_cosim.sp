@@ -43,13 +43,14 @@ vstart start_source 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0
 vexp0  exp_high     0 {vdd}
 vexp   exp_low      0 0
 
-* cmp_s1 answers the first line's probe, then rises inside count 500. The second
-* line fails its probe and never rises. The third starts high, so it passes its
-* probe, then falls inside count 100 and rises inside count 300.
-vcmp   cmp_source   0 pwl(0 0 4751n 0 4752n {vdd} 4851n {vdd} 4852n 0
-+                         55000.5n 0 55001.5n {vdd} 108000n {vdd} 108001n 0
-+                         218000n 0 218001n {vdd} 234700.5n {vdd} 234701.5n 0
-+                         254700.5n 0 254701.5n {vdd} 328000n {vdd} 328001n 0)
+* cmp_s1 answers the first line's probe as it ends, then rises inside count
+* 500. The second line fails its probe and never rises. The third starts high,
+* so it passes its probe, then falls inside count 100 and rises inside count
+* 300.
+vcmp   cmp_source   0 pwl(0 0 5051n 0 5052n {vdd} 5151n {vdd} 5152n 0
++                         55300.5n 0 55301.5n {vdd} 108000n {vdd} 108001n 0
++                         218000n 0 218001n {vdd} 235000.5n {vdd} 235001.5n 0
++                         255000.5n 0 255001.5n {vdd} 328000n {vdd} 328001n 0)
 
 xclk   clk_source   clk        drive
 xrst_n rst_n_source rst_n      drive

@@ -6,8 +6,9 @@
 
 module column_logic_tb;
 
-  localparam int NONE   = -1;
-  localparam int OUTPUT = 5;
+  localparam int NONE         = -1;
+  localparam int OUTPUT       = 5;
+  localparam int PROBE_CLOCKS = 4;
 
   logic       clk      = 1'b0;
   logic       rst_n    = 1'b1;
@@ -44,8 +45,8 @@ module column_logic_tb;
   // cmp_s1 is decided on the falling edge that shows count rise_count (high)
   // or fall_count (low), and changes 1 ns after the next rising edge, as the
   // first synchroniser stage would drive it. A line that starts high has
-  // cmp_s1 high before conversion. While probe is high the comparator answers
-  // in_range. Outputs are checked 5 ns after each rising edge so that the
+  // cmp_s1 high before conversion. The comparator answers in_range only at
+  // the edge that ends the probe, as a slow one would. Outputs are checked 5 ns after each rising edge so that the
   // same bench runs on the unit-delay kit-cell netlist.
   task automatic read_line(input int length_us, input int start_clocks, input bit starts_high,
                            input bit in_range, input int fall_count, input int rise_count,
@@ -62,7 +63,7 @@ module column_logic_tb;
     exposure   = length_us[7:0];
     probe_at   = 30 + 10 * length_us + 3;
     park_end   = length_us == 0 ? 31 : 40;
-    convert_at = probe_at + 3;
+    convert_at = probe_at + PROBE_CLOCKS + 2;
     end_at     = convert_at + 1024;
 
     @(negedge clk);
@@ -76,7 +77,7 @@ module column_logic_tb;
       #(OUTPUT - 1);
       expected = {edge_index < end_at, edge_index < 10, edge_index < 30, edge_index < park_end,
                   edge_index >= 30 && edge_index < probe_at - 3,
-                  edge_index == probe_at,
+                  edge_index >= probe_at && edge_index < probe_at + PROBE_CLOCKS,
                   edge_index >= convert_at && edge_index < end_at};
       if ({sel, rst, clamp, park, strobe, probe, convert} !== expected) begin
         failures++;
@@ -91,9 +92,9 @@ module column_logic_tb;
       @(negedge clk);
       if (edge_index + 1 >= start_clocks)
         start = 1'b0;
-      if (probe)
+      if (edge_index == probe_at + PROBE_CLOCKS - 1)
         cmp_next = in_range;
-      else if (edge_index == probe_at + 1)
+      else if (edge_index == probe_at + PROBE_CLOCKS)
         cmp_next = starts_high;
       if (convert && count == fall_count)
         cmp_next = 1'b0;

@@ -219,7 +219,7 @@ The column logic (`rtl/column_logic.sv`) has the following ports.
 | cmp_s1 | input | from the column |
 | count[9:0] | input | shared binary count |
 | sel, rst, clamp, park | output | to the column |
-| probe | output | to the shared ramp generator, one clock of full-scale ramp |
+| probe | output | to the shared ramp generator, four clocks of ramp 12 codes beyond full scale |
 | convert | output | high during the 1024-clock conversion |
 | strobe | output | light strobe, high during exposure only |
 | code[9:0], valid, over | output | result of the line |
@@ -227,13 +227,15 @@ The column logic (`rtl/column_logic.sv`) has the following ports.
 ## 4. Operation
 
 A line is read as reset (1 us), settle (2 us), exposure (`exposure` us), a
-probe of 6 clocks and conversion (1024 clocks). `park` is asserted with the
+probe of 9 clocks and conversion (1024 clocks). `park` is asserted with the
 clamp at the start of the line and released 1 us into the exposure (or at the
 probe for an exposure of 0), so that the comparator rests balanced with its
 output low under the clamp and leaves it the same way in every line. Three clocks after the strobe
-falls, `probe` is asserted for one clock, and the logic samples the
-synchronised comparator two clocks later. A line whose comparator does not
-answer the probe is over-range. The logic arms its capture only after the
+falls, `probe` is asserted for four clocks with the ramp 12 codes beyond
+full scale. The first synchroniser stage samples the comparator as `probe`
+falls, and the logic reads the answer two clocks later. A line whose
+comparator does not answer the probe is over-range, and a line within the
+12 codes passes it, never trips, and ends at 1023 with `over` set. The logic arms its capture only after the
 synchronised comparator has been seen low inside the conversion, and latches
 the count at its first rising edge. An over-range line, or one with no edge,
 ends with code 1023 and `over` set.
@@ -245,7 +247,7 @@ convert and power benches model.
 |---|---|---|
 | clamp closed | rest level (0.9 V in the benches) | |
 | clamp opens | rest plus a 10 mV pedestal | within 30 ns |
-| `probe` high | pedestal minus 512 mV, the full-scale end | within 30 ns, back within 30 ns after `probe` falls |
+| `probe` high | pedestal minus 518 mV, 12 codes beyond the full-scale end of 512 mV | within 30 ns, back within 30 ns after `probe` falls |
 | `convert` high | falls 0.5 mV per clock from the pedestal | |
 | clamp closes | back to rest, integrator reset | before the clamp opens again |
 
