@@ -151,7 +151,7 @@ following table.
      - to the column
    * - probe
      - output
-     - to the shared ramp generator, one clock at the full-scale end
+     - to the shared ramp generator, four clocks 12 codes beyond full scale
    * - convert
      - output
      - high during the 1024-clock conversion
@@ -288,8 +288,8 @@ Every figure is held at the three corners given in the following table.
      - low
 
 The figures below come from the ``make check`` run of ``.ci/run`` on a clean
-clone of revision 9e1f17c on 2026-12-25, under a path with capital
-letters and with an empty HOME (exit 0, wall time 1524 s on 8 cores). In
+clone of revision 5fd9908 on 2026-12-25, under a path with capital
+letters and with an empty HOME (exit 0, wall time 2103 s on 8 cores). In
 that run the pixel, the offset trim array and the comparator are layouts
 extracted by Magic (capacitance only), and the column line, the column
 bias, the clamp and the kit's cells are schematics. That netlist is named
@@ -330,8 +330,8 @@ extracted netlist, the model's trip shift through the model's fit to it.
 ---------------------------
 
 Every row is run once more with every drawn block as its schematic by
-``make schematic-rows`` (revision 9e1f17c, in the checkout beside the clean clone). Both runs are given side by side
-in the following table.
+``make schematic-rows`` (revision 5fd9908, in the checkout beside the
+clean clone). Both runs are given side by side in the following table.
 
 .. include:: records/rows_side_by_side.rst
 
@@ -341,8 +341,8 @@ in the following table.
 The column logic's figures are given in the following table. The logic
 bench reads 19 lines through the column model on the RTL and again on the
 synthesised kit-cell netlist: dark and mid-scale lines, two lines near the
-top of the range (codes 1003 and 1020 in the model), an over-range line, offset
-trim at 14, 18 and 31, exposures of 0 and 255 us, lines back to back, a
+top of the range (codes 1003 and 1020 in the model), an over-range line,
+offset trim at 14, 18 and 31, exposures of 0 and 255 us, lines back to back, a
 start during a line, and a reset during the exposure and during the
 conversion. It checks the phase of every output at every clock, and the
 code, ``valid`` and ``over`` against the model's comparator as the
@@ -363,10 +363,10 @@ synchroniser samples it.
      - 0
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 28.37 ns (slow), 29.26 ns (fast)
+     - 28.25 ns (slow), 29.21 ns (fast)
    * - Worst hold slack, slow and fast
      - at least 0 ns
-     - 0.638 ns (slow), 0.265 ns (fast)
+     - 0.634 ns (slow), 0.252 ns (fast)
    * - Routing, antenna and electrical violations
      - none
      - 0
@@ -375,16 +375,16 @@ synchroniser samples it.
      - 36 and 2
    * - Routed cells and cell area
      - reported
-     - 244 cells, 2541 um2
+     - 241 cells, 2516 um2
    * - Power at tt, activity of one conversion
      - reported
-     - 6.90 uW, 5.70 uW of it the clock tree
+     - 7.03 uW, 5.81 uW of it the clock tree
 
 The flow (``flow/``) runs the stock OpenROAD flow scripts on sky130hd with
 the slow and fast libraries, at a 100 ns clock with 5 % derates early and
 late. The routed design is then timed one corner at a time, at ss 100 C
 1.60 V with the kit's maximum RC extraction, and at ff -40 C 1.95 V with
-its minimum. The routed logic's power estimate (6.90 uW) is higher than
+its minimum. The routed logic's power estimate (7.03 uW) is higher than
 the kit-cell figure of the power bench (1.22 uW), because the flow's clock
 tree runs every clock while the kit-cell netlist has no tree and its clock
 pins are driven by an ideal source. With the routed figure in its place the
@@ -484,13 +484,12 @@ extracted pixel, trim array and comparator, then reads 4096 lines of 10 us
 exposure from dark to past full scale through the column logic's RTL, with
 the offset trim at the code that the model's own trim picks and with noise
 off. Each mismatch sample is fitted the same way and reads one mid-scale
-line with its noise. The run of revision e81c41d on 2026-12-25, before the
-comparator and the trim array were revised, took 10.7 minutes on 8 cores,
-and its figures are given in the following table. It was not run again on
-the revised front end.
-Light is the photodiode drop for a 5 fF node (photocurrent times exposure
-over 5 fF). The extracted node is 6.16 fF, so one code is about 0.72 mV of
-that drop.
+line with its noise. The run of revision 5fd9908 on 2026-12-25 took 50
+minutes with three jobs, on a machine shared with the check's clean-clone
+run and the other record runs, and its figures are given in the following
+table. Light is the photodiode drop for a 5 fF node (photocurrent times
+exposure over 5 fF). The extracted node is 6.16 fF, so one code is about
+0.72 mV of that drop.
 
 .. list-table::
    :header-rows: 1
@@ -501,33 +500,40 @@ that drop.
      - ss_cold
      - ff_hot
    * - Light per code
-     - 0.717 mV
      - 0.714 mV
-     - 0.729 mV
+     - 0.719 mV
+     - 0.756 mV
    * - DNL, least and greatest
-     - -0.23, +0.28 LSB
-     - -0.21, +0.06 LSB
-     - -0.25, +0.76 LSB
+     - -0.23, +0.29 LSB
+     - -0.21, +0.05 LSB
+     - -0.27, +2.39 LSB
    * - INL from the end points, least and greatest
-     - -2.65, +0.10 LSB
-     - -0.57, +1.96 LSB
-     - -23.5, +0.01 LSB
+     - -4.84, +0.09 LSB
+     - -1.18, +1.78 LSB
+     - -52.4, +0.00 LSB
+   * - Highest code read without ``over``
+     - 1023
+     - 1023
+     - 972
    * - Mid-scale code, nominal devices
-     - 551
-     - 562
-     - 555
+     - 554
+     - 558
+     - 556
    * - Mid-scale code over 30 samples, sigma and range
-     - 0.99 LSB, 549 to 554
-     - 1.56 LSB, 560 to 565
-     - 1.63 LSB, 552 to 559
+     - 1.36 LSB, 552 to 557
+     - 1.51 LSB, 556 to 563
+     - 1.49 LSB, 553 to 559
 
 The sweep puts about four lines in a code, so each DNL figure carries up to
 a quarter of an LSB from the sweep itself. At ff_hot a bright line is not
 held until its decision, because the reset device's off current at 70 C
 recharges the photodiode while the row stays selected through the
 conversion (section 9). Lines near full scale fail there, and the top codes
-are not reached. The residual plotted below is taken from each
-corner's best-fit straight line of code against light.
+are not reached. The model reaches code 972 there, while on the transistors
+a line that stands 4 codes under full scale at the end of its exposure
+reads 879 (section 9), so the model understates the loss. The residual
+plotted below is taken from each corner's best-fit straight line of code
+against light.
 
 .. image:: plots/transfer.png
    :width: 70 %
@@ -653,9 +659,14 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
        0.70 and 0.75 V and a 1 um reset channel were tried and lost the
        swing window elsewhere. The model carries the leakage from its fit
        at each corner. A reset gate below ground, or an exposure limit at
-       70 C, is the next step.
+       70 C, is the next step. At ff_hot lines near full scale lose up to
+       139 LSB, because a bright line relaxes before its decision. In the
+       convert bench of the check run the line that stands 4 codes under
+       full scale at the end of its exposure reads 879 there. The same line
+       loses 14 LSB at tt (code 1007), where its photodiode stands just
+       below ground, and 10 LSB at sf 1.62 V 0 C in the crossings record.
    * - Mid-scale column drift over the conversion (at most 1 LSB)
-     - 2.15 LSB at ff_hot; 2.11 and 2.13 LSB at the two ff crossings
+     - 2.11 LSB at ff_hot; 2.05 and 2.04 LSB at the two ff crossings
      - The same leakage moves a mid-scale photodiode while the row stays
        selected during the conversion. The model carries the drift.
    * - Trip shift, dark to full scale, at the crossing ff 1.98 V 70 C with
@@ -671,8 +682,6 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
 
 The crossings record (doc/crossings.rst) runs each block's shortest bench
 at ss 1.62 V 0 C with low passives, sf 1.62 V 0 C with high passives, ff
-1.62 V 70 C and ff 1.98 V 70 C with high passives, on revision 9e1f17c. The
+1.62 V 70 C and ff 1.98 V 70 C with high passives, on revision 5fd9908. The
 power at ss_cold and ff_hot and the routed logic in the column's power bench
-were not run in the check. The transfer of section 6 and its plot come from
-the model fitted on revision e81c41d, before the comparator and the trim
-array were revised, and were not run again on this revision.
+were not run in the check.

@@ -270,7 +270,7 @@ the pixel and the trim array extracted, at the corner named.
        line whose comparator does not answer the probe ends as 1023 with
        ``over`` set.
      - convert: ``over_range_flag`` and ``over_range_code``, met at tt,
-       ss_cold and ff_hot. ``column_hold`` reads 2.15 LSB at ff_hot and stays
+       ss_cold and ff_hot. ``column_hold`` reads 2.11 LSB at ff_hot and stays
        in the pending list with ``reset_leakage``.
    * - 6.5
      - The decision bench drove the comparator from ideal sources, the trim
@@ -296,9 +296,10 @@ the pixel and the trim array extracted, at the corner named.
        the kit-cell logic alone over a window that holds the capture, as
        charge per clock. ``make power-whole`` runs the kit-cell logic over
        the whole conversion.
-     - power: ``power_uw`` 18.37 uW at tt (column 17.15 uW, logic 67.6 fC a
-       clock or 1.22 uW). ``make power-whole`` gave 40.7 fC a clock over
-       the 1029 clocks of the conversion. tests/test_power.py
+     - power: ``power_uw`` 18.38 uW at tt in the clean-clone run of
+       revision 5fd9908 (column 17.14 uW, logic 67.9 fC a clock or 1.22
+       uW). ``make power-whole`` gave 40.7 fC a clock over the 1029 clocks
+       of the conversion, on an earlier revision. tests/test_power.py
    * - 6.8
      - The drawn comparator read -1.47 mV at code 16 on nominal devices at
        tt, 1.2 mV from its schematic, a systematic part that the trim span
@@ -347,7 +348,7 @@ a clean clone, in single benches and at a fifth corner, sf 1.62 V 0 C with
 high passives. Its findings, the repair taken at each cause and the run that
 covers it are listed in the following table. Before-figures are from
 revision 50a40dc, after-figures from the clean-clone run of revision
-9e1f17c named in the README, unless the entry names another run.
+9e1f17c, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +370,8 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        reads them by those names (tuned_column/deck.py).
      - tests/test_deck.py composes each deck under a root with capitals and
        checks that every path ngspice reads, lowercased, names a file. The
-       clean-clone run of .ci/run named in the README ran under
-       /tmp/Issue12/Main.
+       clean-clone runs of .ci/run ran under /tmp/Issue12/Main (revision
+       9e1f17c) and /tmp/Issue21/Main (revision 5fd9908).
    * - 7.2
      - The merged tail and sink units carried m=200 and m=100 without
        mult, so a mismatch run drew each at one unit's threshold sigma, 14
@@ -456,3 +457,9 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        summing rails.
      - The comparator and offset_trim configurations (DRC, LVS,
        extraction and their rows) and the fault ``load_row_mirrored``.
+   * - 7.8
+     - Lines aimed at codes 1000 and 1020 read 1023 with ``over`` set
+       after a one-clock probe at full scale.
+     - Probe 12 codes beyond full scale, four clocks long.
+     - convert: ``top_code_error``, ``top_in_range``, clean-clone run of
+       revision 5fd9908.

@@ -100,8 +100,8 @@ with its cause and the fix taken.
        70 C and pulls pd back up, and the column rose 120 mV during the
        conversion until it crossed the ramp.
      - The logic raises ``probe`` 3 clocks after the strobe falls, while
-       the ramp stands at its full-scale end, and a line whose comparator
-       does not answer ends as 1023 with ``over`` set.
+       the ramp stands beyond its full-scale end, and a line whose
+       comparator does not answer ends as 1023 with ``over`` set.
    * - At ff_hot a mid-scale column drifted 2.3 LSB over the conversion.
      - The same reset device leaks into pd at 70 C with the strobe off.
      - Open, and listed in the pending list with the reset leakage.
@@ -386,6 +386,15 @@ brought up is listed in the following table.
    * - Failure
      - Cause
      - Fix
+   * - The datasheet gave a bend of 24 LSB at the top of the range at
+       ff_hot, where the convert bench's line 4 codes under full scale
+       loses 139 LSB before its decision.
+     - The figure came from the model's transfer on an earlier revision,
+       and the model's fitted leakage understates the recharge of a
+       photodiode driven near ground (it reaches code 972 there). No
+       transistor bench read a line near full scale.
+     - The datasheet gives the convert bench's loss at ff_hot and tt, and
+       says that the top codes are not reached at ff_hot.
    * - The model bench's first fit of the trip shift read a common-mode
        gain of 0.118, and its comparator deck tripped at the ramp's step.
      - The photodiode node is 6.16 fF on the extracted pixel, not the
