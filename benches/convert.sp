@@ -179,7 +179,6 @@ Xcolumn  vdd 0 vrd vref iref ramp clk rst sel clamp park pd
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------
-
 .control
 set num_threads=1
 

@@ -46,8 +46,9 @@ module column_logic_tb;
   // or fall_count (low), and changes 1 ns after the next rising edge, as the
   // first synchroniser stage would drive it. A line that starts high has
   // cmp_s1 high before conversion. The comparator answers in_range only at
-  // the edge that ends the probe, as a slow one would. Outputs are checked 5 ns after each rising edge so that the
-  // same bench runs on the unit-delay kit-cell netlist.
+  // the edge that ends the probe, as a slow one would. Outputs are checked
+  // 5 ns after each rising edge so that the same bench runs on the unit-delay
+  // kit-cell netlist.
   task automatic read_line(input int length_us, input int start_clocks, input bit starts_high,
                            input bit in_range, input int fall_count, input int rise_count,
                            input int expected_code, input bit expected_over,
