@@ -7,6 +7,10 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 CORNER    ?= tt
 
+# revision that the records are made from; name the clone's revision when a
+# record is written from a run made elsewhere
+REVISION  ?= $(shell git rev-parse --short HEAD)
+
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
@@ -83,7 +87,7 @@ trim-curve: netlists logic layout merged
 	  TUNED_COLUMN_CURVE=$$part signoff sim records/column.toml trim --corner $$corner \
 	    --samples 0 -j 1 --out build/trim_curve/$$corner/$$part > build/trim_curve_$${corner}_$$part.log 2>&1 & \
 	done; done; wait
-	$(PYTHON) tools/trim_curve.py build/trim_curve doc/records/trim_curve.csv doc/plots/trim_curve.png
+	$(PYTHON) tools/trim_curve.py build/trim_curve doc/records/trim_curve.csv doc/plots/trim_curve.png $(REVISION)
 
 TRIM_LOAD_CODES := $(shell seq -s, 0 31)
 
@@ -93,7 +97,8 @@ trim-load: netlists logic layout merged
 	@rm -rf build/trim_load
 	signoff sim records/trim_load.toml trim_load --corner $(CORNER) --at code=$(TRIM_LOAD_CODES) \
 	  -j 2 --out build/trim_load > build/trim_load.log 2>&1 || { tail -5 build/trim_load.log; exit 1; }
-	$(PYTHON) -m tuned_column.load build/trim_load/spec/trim_load doc/records/trim_load.csv --corner $(CORNER)
+	$(PYTHON) -m tuned_column.load build/trim_load/spec/trim_load doc/records/trim_load.csv --corner $(CORNER) \
+	  --revision $(REVISION)
 
 # shortest bench of each block at the crossings, one core per crossing
 CROSSINGS        := ss_cold_low,sf_cold_low,ff_hot_low,ff_hot_high
@@ -111,7 +116,7 @@ crossings: netlists logic layout merged
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
 	$(PYTHON) tools/results_table.py signoff/crossings.toml --corners $(CROSSINGS) \
-	  --run crossings=$(CROSSING_FOLDERS) --out build/crossings/table.md \
+	  --run crossings=$(CROSSING_FOLDERS) --revision $(REVISION) --out build/crossings/table.md \
 	  --csv doc/records/crossings.csv --rst doc/records/crossings.rst || status=1; \
 	exit $$status
 

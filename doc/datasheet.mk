@@ -24,17 +24,20 @@ datasheet-records:
 # `make schematic-rows`, side by side
 DATASHEET_SCHEMATIC ?= build/signoff/column-schematic
 DATASHEET_CORNERS   ?= tt,ss_cold,ff_hot
+DATASHEET_REVISION  ?= $(REVISION)
+SCHEMATIC_REVISION  ?= $(REVISION)
 
 datasheet-tables:
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
-	  --run extracted=$(DATASHEET_RUN) --only-from signoff/column.limits.toml \
+	  --run extracted=$(DATASHEET_RUN) --revision $(DATASHEET_REVISION) --only-from signoff/column.limits.toml \
 	  --csv $(DATASHEET_RECORDS)/rows_specification.csv --rst $(DATASHEET_RECORDS)/rows_specification.rst \
 	  --out build/rows_specification.md
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
-	  --run extracted=$(DATASHEET_RUN) --except-from signoff/column.limits.toml \
+	  --run extracted=$(DATASHEET_RUN) --revision $(DATASHEET_REVISION) --except-from signoff/column.limits.toml \
 	  --csv $(DATASHEET_RECORDS)/rows_column.csv --rst $(DATASHEET_RECORDS)/rows_column.rst \
 	  --out build/rows_column.md
 	$(PYTHON) tools/results_table.py signoff/column.toml --corners $(DATASHEET_CORNERS) \
-	  --run extracted=$(DATASHEET_RUN) --run schematic=$(DATASHEET_SCHEMATIC) \
+	  --run extracted=$(DATASHEET_RUN) --revision $(DATASHEET_REVISION) \
+	  --run schematic=$(DATASHEET_SCHEMATIC) --revision $(SCHEMATIC_REVISION) \
 	  --csv $(DATASHEET_RECORDS)/rows_side_by_side.csv --rst $(DATASHEET_RECORDS)/rows_side_by_side.rst \
 	  --out build/rows_side_by_side.md

@@ -24,4 +24,4 @@ transfer: netlists logic layout merged
 	    --samples $(TRANSFER_SAMPLES) -j $(TRANSFER_JOBS) --out $(TRANSFER_BUILD)/$$corner \
 	    > $(TRANSFER_BUILD)/$$corner.log 2>&1 || exit 1; \
 	done
-	$(PYTHON) tools/transfer.py $(TRANSFER_BUILD) doc/records
+	$(PYTHON) tools/transfer.py $(TRANSFER_BUILD) doc/records $(REVISION)

@@ -2,9 +2,17 @@
 # test_curve.py        straightness of the offset against trim code
 # ============================================================================
 
+import importlib.util
+from pathlib import Path
+
 import pytest
 
-from tuned_column import curve
+from tuned_column import curve, revision
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim_curve", ROOT / "tools" / "trim_curve.py")
+trim_curve = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trim_curve)
 
 
 def line(step=0.9, start=-14.0):
@@ -86,3 +94,11 @@ def test_read_code_in_two_parts_fails(tmp_path):
     again.write_text("code,offset_mv\n5,0.0\n")
     with pytest.raises(curve.CurveError, match="given twice"):
         curve.read(whole, again)
+
+
+@pytest.mark.parametrize("named", ["nokit", "0000000"])
+def test_curve_record_without_a_known_revision_fails(tmp_path, named):
+    record, picture = tmp_path / "curve.csv", tmp_path / "curve.png"
+    with pytest.raises(revision.RevisionError):
+        trim_curve.main(tmp_path, record, picture, named)
+    assert not record.exists() and not picture.exists()

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tuned_column import deck, model
+from tuned_column import deck, model, revision
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -156,6 +156,13 @@ def test_top_code_is_the_highest_read_without_over():
     assert transfer.top_code([1004, 1023, 1019], [0, 1, 0]) == 1019
     # code 1023 read by a trip on the last count counts, over does not
     assert transfer.top_code([1022, 1023, 1023], [0, 0, 1]) == 1023
+
+
+@pytest.mark.parametrize("named", ["nokit", "0000000"])
+def test_transfer_record_without_a_known_revision_fails(tmp_path, named):
+    with pytest.raises(revision.RevisionError):
+        transfer.main(tmp_path, tmp_path / "records", named)
+    assert not (tmp_path / "records").exists()
 
 
 @pytest.mark.parametrize("code, over", [([1023, 1023], [1, 1]), ([1000, 1010], [0]),

@@ -11,6 +11,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tuned_column import revision  # noqa: E402
+
 AGGREGATE = re.compile(r"^(?P<corner>[\w-]+), (?P<what>.+)$")
 SAMPLE    = re.compile(r"^(?P<corner>[\w-]+) sample (?P<number>\d+)$")
 CORNER    = re.compile(r"^[\w-]+$")
@@ -184,9 +187,15 @@ def main(argv):
     parser.add_argument("--rst", help="reStructuredText list-table to write as well")
     parser.add_argument("--only-from", help="list only the rows that this file defines")
     parser.add_argument("--except-from", help="leave out the rows that this file defines")
+    parser.add_argument("--revision", action="append", required=True,
+                        help="revision that the runs were made from, once for each run")
     arguments = parser.parse_args(argv)
     corners = [corner for corner in arguments.corners.split(",") if corner]
     try:
+        if len(arguments.revision) != len(arguments.run):
+            raise TableError(f"{len(arguments.revision)} revisions for {len(arguments.run)} runs")
+        made = ", ".join(f"{label} at revision {revision.checked(named)}"
+                         for (label, _), named in zip(arguments.run, arguments.revision))
         rows = config_rows(arguments.config, arguments.root)
         if arguments.only_from:
             names = own_rows(arguments.only_from)
@@ -196,12 +205,12 @@ def main(argv):
             rows = {name: spec for name, spec in rows.items() if name not in names}
         runs = [(label, merged_values(folders)) for label, folders in arguments.run]
         text = table(rows, runs, corners)
-        folders = ", ".join(folder for _, group in arguments.run for folder in group)
+        folders = ", ".join(folder for _, group in arguments.run for folder in group) + f" ({made})"
         if arguments.csv:
             write_csv(arguments.csv, rows, runs, corners, folders)
         if arguments.rst:
             write_rst(arguments.rst, rows, runs, corners, folders)
-    except (OSError, TableError) as error:
+    except (OSError, TableError, revision.RevisionError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     if arguments.out:
