@@ -370,8 +370,8 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        reads them by those names (tuned_column/deck.py).
      - tests/test_deck.py composes each deck under a root with capitals and
        checks that every path ngspice reads, lowercased, names a file. The
-       clean-clone runs of .ci/run ran under /tmp/Issue12/Main (revision
-       9e1f17c) and /tmp/Issue21/Main (revision 5fd9908).
+       clean-clone run of .ci/run named in the README ran under
+       /tmp/Checkout/Main.
    * - 7.2
      - The merged tail and sink units carried m=200 and m=100 without
        mult, so a mismatch run drew each at one unit's threshold sigma, 14

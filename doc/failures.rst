@@ -366,6 +366,17 @@ in the following table.
        convert bench reads lines aimed at codes 1000 and 1020 at every
        corner, the logic bench two lines near the top, and the transfer
        record gives the highest code read without ``over``.
+   * - The first convert run with the shutter of the top lines reported a
+       singular matrix at node dark, and its operating point fell back to
+       a transient one.
+     - The bench's held dark code and held column level were capacitors
+       fed by gated current sources, with no DC path.
+     - 1 TOhm to ground on both nodes, as on the ramp's integrator.
+   * - The top line's column step read at the end of the probe was 1.8 mV
+       short of its aim at tt, though the shutter had closed on the aim.
+     - The 518 mV probe step couples through the clamp into the column,
+       which was read while the ramp still stood at the probe level.
+     - The step is read 10 ns before the probe starts.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first
