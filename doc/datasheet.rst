@@ -288,8 +288,8 @@ Every figure is held at the three corners given in the following table.
      - low
 
 The figures below come from the ``make check`` run of ``.ci/run`` on a clean
-clone of revision 5fd9908 on 2026-12-25, under a path with capital
-letters and with an empty HOME (exit 0, wall time 2103 s on 8 cores). In
+clone of revision 3021d1e on 2026-12-26, under a path with a capital
+letter and with an empty HOME (exit 0, wall time 1631 s on 8 cores). In
 that run the pixel, the offset trim array and the comparator are layouts
 extracted by Magic (capacitance only), and the column line, the column
 bias, the clamp and the kit's cells are schematics. That netlist is named
@@ -330,8 +330,9 @@ extracted netlist, the model's trip shift through the model's fit to it.
 ---------------------------
 
 Every row is run once more with every drawn block as its schematic by
-``make schematic-rows`` (revision 5fd9908, in the checkout beside the
-clean clone). Both runs are given side by side in the following table.
+``make schematic-rows`` (revision 5fd9908, whose circuits and benches are
+those of the check run). Both runs are given side by side in the following
+table.
 
 .. include:: records/rows_side_by_side.rst
 

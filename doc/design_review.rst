@@ -297,7 +297,7 @@ the pixel and the trim array extracted, at the corner named.
        charge per clock. ``make power-whole`` runs the kit-cell logic over
        the whole conversion.
      - power: ``power_uw`` 18.38 uW at tt in the clean-clone run of
-       revision 5fd9908 (column 17.14 uW, logic 67.9 fC a clock or 1.22
+       revision 3021d1e (column 17.14 uW, logic 67.9 fC a clock or 1.22
        uW). ``make power-whole`` gave 40.7 fC a clock over the 1029 clocks
        of the conversion, on an earlier revision. tests/test_power.py
    * - 6.8
@@ -462,4 +462,4 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        after a one-clock probe at full scale.
      - Probe 12 codes beyond full scale, four clocks long.
      - convert: ``top_code_error``, ``top_in_range``, clean-clone run of
-       revision 5fd9908.
+       revision 3021d1e.

@@ -43,11 +43,13 @@ filtered gate is settled when the next line starts.
 ## 1. Results
 
 The tables below give each row with its figure at each corner, from the
-`make check` run of `.ci/run` on a clean clone of revision 5fd9908 on
-2026-12-25, under /tmp/Issue21/Main (a path with capital letters) with an
-empty HOME: exit 0, wall time 2103 s on 8 cores. The record runs of the
-same revision ran beside it, at equal priority for its first 12 minutes and
-at low priority after that. The pixel, the offset trim array and the
+`make check` run of `.ci/run` on a clean clone of revision 3021d1e on
+2026-12-26, under /tmp/Checkout/Main (a path with a capital letter) with an
+empty HOME, alone on the machine: exit 0, wall time 1631 s on 8 cores. Its
+verdicts are SIGNOFF OPEN for the column, where only the pending rows
+column_hold and reset_leakage fail (at ff_hot) and the four planted faults
+are caught, and SIGNOFF PASS for the comparator, the offset trim array and
+the pixel. The pixel, the offset trim array and the
 comparator are simulated as layouts extracted by Magic
 (capacitance only), and the column line, bias, clamp and kit cells as
 schematics. The model's rows compare the model, fitted at each corner, with
@@ -181,7 +183,7 @@ that netlist. The following targets make records outside the check.
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
 | `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at four corner crossings (doc/crossings.rst, doc/records/crossings.csv) | 33 minutes on 4 cores beside the check run |
 | `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | 45 minutes on 2 cores beside the check run |
-| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 43 minutes on 4 cores beside the check run |
+| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 17 minutes on 8 cores, with the end of `make transfer` beside it |
 | `make datasheet-tables` | the datasheet's row tables from a finished check run and a finished `make schematic-rows` (doc/records/rows_*.csv and rows_*.rst) | seconds |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
 | `make transfer` | the model over every code at tt, ss_cold and ff_hot, with DNL, INL and the highest code read without `over`, and the mid-scale code over 30 mismatch samples (doc/records/transfer.csv, transfer_summary.csv, code_spread.csv) | 50 minutes with three jobs beside the check run |
