@@ -465,7 +465,7 @@ in the following table. The offset at code 16 is referred to the ramp.
 
 The offset against every trim code on nominal devices was recorded by
 ``make trim-curve`` (doc/records/trim_curve.csv), with the drawn blocks
-extracted, on revision 9e1f17c. Its worst step lies 4.5, 4.9 and 0.9 % off
+extracted, on revision 7c4ae0b. Its worst step lies 4.5, 4.9 and 0.9 % off
 the mean step of 0.914, 0.891 and 0.960 mV at tt, ss_cold and ff_hot, and
 each side of the span from code 16 holds at least 13.3 mV. ``make
 trim-load`` records the comparator's outb load and decision delay at every

@@ -179,10 +179,10 @@ that netlist. The following targets make records outside the check.
 
 | Target | Record | Time |
 |---|---|---|
-| `make trim-curve` | offset against every trim code at tt, ss_cold and ff_hot, nominal devices (doc/records/trim_curve.csv, doc/plots/trim_curve.png) | 18 minutes on 6 cores beside the check run |
+| `make trim-curve` | offset against every trim code at tt, ss_cold and ff_hot, nominal devices (doc/records/trim_curve.csv, doc/plots/trim_curve.png) | 2.2 minutes on 6 cores beside `make trim-load` |
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
 | `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at four corner crossings (doc/crossings.rst, doc/records/crossings.csv) | 33 minutes on 4 cores beside the check run |
-| `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | 45 minutes on 2 cores beside the check run |
+| `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | 18 minutes on 2 cores beside `make trim-curve` |
 | `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 17 minutes on 8 cores, with the end of `make transfer` beside it |
 | `make datasheet-tables` | the datasheet's row tables from a finished check run and a finished `make schematic-rows` (doc/records/rows_*.csv and rows_*.rst) | seconds |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
