@@ -208,9 +208,11 @@ does not answer the probe is over-range. The probe level lies 12 codes
 beyond the full-scale end and stands for four clocks, so a line that reads
 code 1023 leaves the comparator at least 6 mV of overdrive and about 370 ns
 to leave saturation, against a decision delay of at most 300 ns at 5 mV. A
-line within those 12 codes passes the probe, never trips, and ends at 1023
-with ``over`` set. Inside the conversion
-the capture is armed only after the synchronised comparator has been seen
+line within those 12 codes passes the probe. It ends at 1023 with ``over``
+set only if its column holds through the conversion, and a line whose
+photodiode stands below ground relaxes (section 9), so it can trip and end
+below 1023 with ``over`` clear, at tt too. Inside the conversion the
+capture is armed only after the synchronised comparator has been seen
 low, and the count is latched at its first rising edge. An over-range line,
 or one whose comparator never rises after a low, ends with code 1023 and
 ``over`` set. A ``start`` while ``sel`` is high is ignored, so a held

@@ -463,3 +463,8 @@ revision 50a40dc, after-figures from the clean-clone run of revision
      - Probe 12 codes beyond full scale, four clocks long.
      - convert: ``top_code_error``, ``top_in_range``, clean-clone run of
        revision 3021d1e.
+   * - 7.9
+     - The datasheet said a line within the 12 probe codes ends at 1023
+       with ``over`` set; relaxing, it ends below, ``over`` clear.
+     - Datasheet 3.1 states the condition.
+     - No row; a review run at tt read 1010 (Design failures, section 2).

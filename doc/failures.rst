@@ -377,6 +377,19 @@ in the following table.
      - The 518 mV probe step couples through the clamp into the column,
        which was read while the ramp still stood at the probe level.
      - The step is read 10 ns before the probe starts.
+   * - The datasheet and the README said that a line within the probe's 12
+       codes beyond full scale never trips and ends at 1023 with ``over``
+       set. In a review run of the column top at tt (pixel, comparator and
+       trim array extracted, the logic acting, bias code 7, offset code 16,
+       2 us exposure), a line 503.4 mV below dark at the probe answered it
+       in 177 ns, relaxed to 493.4 mV and read 1010 with ``over`` clear. A
+       line at 506.4 mV read 1014 with ``over`` clear.
+     - The text held only for a column that holds through the conversion.
+       A bright line's photodiode stands below ground, and the reset device
+       recharges it once the strobe falls (datasheet, section 9), so the
+       column rises until it crosses the ramp.
+     - Datasheet section 3.1 and README section 4 state that condition, and
+       that such a line can end below 1023 with ``over`` clear, at tt too.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first

@@ -238,15 +238,17 @@ A line is read as reset (1 us), settle (2 us), exposure (`exposure` us), a
 probe of 9 clocks and conversion (1024 clocks). `park` is asserted with the
 clamp at the start of the line and released 1 us into the exposure (or at the
 probe for an exposure of 0), so that the comparator rests balanced with its
-output low under the clamp and leaves it the same way in every line. Three clocks after the strobe
-falls, `probe` is asserted for four clocks with the ramp 12 codes beyond
-full scale. The first synchroniser stage samples the comparator as `probe`
-falls, and the logic reads the answer two clocks later. A line whose
-comparator does not answer the probe is over-range, and a line within the
-12 codes passes it, never trips, and ends at 1023 with `over` set. The logic arms its capture only after the
-synchronised comparator has been seen low inside the conversion, and latches
-the count at its first rising edge. An over-range line, or one with no edge,
-ends with code 1023 and `over` set.
+output low under the clamp and leaves it the same way in every line. Three
+clocks after the strobe falls, `probe` is asserted for four clocks with the
+ramp 12 codes beyond full scale. The first synchroniser stage samples the
+comparator as `probe` falls, and the logic reads the answer two clocks later.
+A line whose comparator does not answer the probe is over-range. A line within
+the 12 codes passes it, and ends at 1023 with `over` set only if its column
+holds through the conversion; a bright line relaxes (datasheet, section 9), so
+it can end below 1023 with `over` clear, at tt too. The logic arms its capture
+only after the synchronised comparator has been seen low inside the
+conversion, and latches the count at its first rising edge. An over-range
+line, or one with no edge, ends with code 1023 and `over` set.
 
 The shared ramp generator must meet the following waveform, which the
 convert and power benches model.
