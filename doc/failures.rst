@@ -390,6 +390,18 @@ in the following table.
        column rises until it crosses the ramp.
      - Datasheet section 3.1 and README section 4 state that condition, and
        that such a line can end below 1023 with ``over`` clear, at tt too.
+   * - The clean-clone runs of .ci/run on revisions b38b393 and 223b380
+       took 1977 s and 2121 s, over the 30 minutes that the check aims at.
+       The run of 16d70d7, with the same benches, took 1639 s.
+     - Every bench ran 20 to 30 % slower than in the 16d70d7 run, with
+       nothing else on the machine. The convert bench, the longest (1190 s
+       at ff_hot), starts only after the trim bench's 93 mismatch runs, at
+       about 500 s: the check starts the benches in the order that the
+       locked rows first name them. Listing convert first in the
+       configuration did not change that order, and was reverted.
+     - Open. The convert and power minutes went to 60 and 50, three times
+       their longest corners of those runs. Splitting the convert bench's
+       seven lines over two decks would shorten the check's longest path.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first
