@@ -400,8 +400,10 @@ in the following table.
        locked rows first name them. Listing convert first in the
        configuration did not change that order, and was reverted.
      - Open. The convert and power minutes went to 60 and 50, three times
-       their longest corners of those runs. Splitting the convert bench's
-       seven lines over two decks would shorten the check's longest path.
+       their longest corners of those runs. The run of 0763623 took 2251 s,
+       its convert bench 1285 s at ff_hot, over a third of 60 minutes.
+       Splitting the convert bench's seven lines over two decks would
+       shorten the check's longest path.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first
