@@ -15,7 +15,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic layout merged convert check test signoff pending clean \
-        trim-curve trim-load power-whole layout-plots crossings schematic-rows
+        trim-curve trim-load power-whole layout-plots crossings schematic-rows \
+        thick-oxide
 
 all: netlists logic convert
 
@@ -49,6 +50,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# The kit's KLayout deck that the sign-off command runs holds no spacing of
+# thin diffusion to the thick-oxide marker; this check stands in for it.
+thick-oxide: layout
+	$(PYTHON) tools/thick_oxide.py $(LAYOUTS)
 
 # kit colours, drawing layers only
 layout-plots: layout
@@ -151,7 +157,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-check: test signoff
+check: test thick-oxide signoff
 
 clean:
 	rm -rf build

@@ -605,9 +605,12 @@ in the following table and plot.
 The pixel, the offset trim array and the comparator are drawn in Magic,
 each by one script in ``layout/``, checked by DRC in both of the kit's
 decks and by LVS against its schematic, and simulated as extracted
-(capacitance only). The comparator's pair and load are common-centroid
-rows with dummies at both ends, and the trim units are interleaved around
-their common centroid. The drawn blocks are given in the following table.
+(capacitance only). The spacing of thin diffusion and taps from the
+thick-oxide marker and tip implant of the pixel's follower (0.18 and
+0.185 um), which neither deck holds, is checked by ``make thick-oxide``.
+The comparator's pair and load are common-centroid rows with dummies at
+both ends, and the trim units are interleaved around their common
+centroid. The drawn blocks are given in the following table.
 
 .. list-table::
    :header-rows: 1

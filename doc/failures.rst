@@ -237,6 +237,19 @@ with its cause and the fix taken.
        fell from 12.39 to 11.35 uA at ff_hot, and the span at ss_cold,
        which the code-dependent parked outb had cut to 11.41 mV, rose to
        13.04 mV.
+   * - The drawn pixel's substrate tap stood 0.160 um, and the select
+       device's diffusion 0.175 um, from the thick-oxide marker of the
+       3.3 V follower, where diff/tap.23 asks 0.18 um; the check's DRC
+       passed.
+     - Magic draws the marker and the tip implant 0.185 um round the
+       follower's diffusion, but spaces thin diffusion from that diffusion
+       only: 0.36 um for n diffusion and 0.27 um for a p tap, which leave
+       0.175 and 0.085 um to the marker. The kit's KLayout deck that the
+       check runs holds no rule on the marker.
+     - The tap's top edge moved down 25 nm, and the select device and
+       column line 10 nm right, to 0.185 um from the marker and implant
+       (hvntm.4 and .6a). ``make thick-oxide`` checks both spacings on
+       every drawn block in ``make check``, and a test plants the old tap.
 
 2. Benches and logic
 ====================

@@ -32,16 +32,18 @@ load pixel -silent
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# The select device keeps 0.36 um from the follower's diffusion, the
-# thin-to-thick oxide spacing (diff/tap.22 and diff/tap.23).
+# Magic draws the thick-oxide marker and the tip implant 0.185 um round the
+# follower's diffusion, and thin diffusion keeps 0.18 um from the one
+# (diff/tap.23) and 0.185 um from the other (hvntm.4), so the select device
+# stands 0.37 um clear of the follower.
 device reset      sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.5  topc 1 botc 0} -0.400 1.490
 device follower   sky130_fd_pr__nfet_03v3_nvt {w 1    l 0.5  topc 1 botc 0}  0.000 0.000
-device row_select sky130_fd_pr__nfet_01v8     {w 2    l 0.15 topc 1 botc 0}  1.265 0.000
+device row_select sky130_fd_pr__nfet_01v8     {w 2    l 0.15 topc 1 botc 0}  1.275 0.000
 
-# Substrate tap
-rect psd     -0.200 -1.290  0.420 -1.000
+# Substrate tap, 0.185 um below the marker and implant (diff/tap.23, hvntm.6a)
+rect psd     -0.200 -1.290  0.420 -1.025
 rect psc      0.025 -1.230  0.195 -1.060
-rect locali  -0.200 -1.290  0.420 -1.000
+rect locali  -0.200 -1.290  0.420 -1.025
 
 # ----------------------------------------------------------------------------
 # Local wiring
@@ -50,11 +52,11 @@ rect locali  -0.200 -1.290  0.420 -1.000
 rect locali  -0.090  0.705  0.080  1.105
 
 # sf, follower source to select drain
-rect locali   0.310 -0.100  1.130  0.100
+rect locali   0.310 -0.100  1.140  0.100
 
 # Gate contacts stretched clear of the column lines
 rect locali  -0.650  1.735  0.120  1.905
-rect locali   0.970  1.035  1.430  1.205
+rect locali   0.970  1.035  1.440  1.205
 
 # ----------------------------------------------------------------------------
 # Column lines (metal1) and row lines (metal2)
@@ -68,10 +70,10 @@ set right   1.790
 # vrd, vdd and col
 rect metal1  -0.910 $bottom -0.680 $top
 rect metal1  -0.510 $bottom -0.280 $top
-rect metal1   1.370 $bottom  1.600 $top
+rect metal1   1.380 $bottom  1.610 $top
 rect mcon    -0.880  1.250 -0.710  1.420
 rect mcon    -0.480 -0.250 -0.310 -0.080
-rect mcon     1.400 -0.250  1.570 -0.080
+rect mcon     1.410 -0.250  1.580 -0.080
 
 # rst, sel and vss
 rect metal2  $left  1.660 $right  1.980
@@ -102,7 +104,7 @@ pin vrd  metal1  -0.910 $bottom -0.680 $top
 pin rst  metal2  $left  1.660 $right  1.980
 pin sel  metal2  $left  0.960 $right  1.280
 pin pd   metal1  -0.140  0.470  0.140  0.770
-pin col  metal1   1.370 $bottom  1.600 $top
+pin col  metal1   1.380 $bottom  1.610 $top
 
 gds write pixel.gds
 quit -noprompt

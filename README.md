@@ -122,7 +122,10 @@ The column's own rows, from the same run, are given in the following table.
 
 The drawn blocks are signed off in their own configurations, where each
 passes DRC in both decks, LVS and extraction, and meets its row on the
-extracted netlist, as given in the following table.
+extracted netlist, as given in the following table. Neither deck holds the
+spacing of thin diffusion and taps from the thick-oxide marker of the
+pixel's 3.3 V follower (diff/tap.23 and hvntm.4 to .6a of the kit's rule
+table), so `make thick-oxide` checks it on every drawn block in `make check`.
 
 | Block | Size | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -164,7 +167,7 @@ specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make          # netlists, logic image and netlist, then the convert bench at tt
-make check    # pytest, then signoff run on each configuration, then the pending list
+make check    # pytest, thick-oxide spacing, signoff run on each configuration, pending list
 ```
 
 `.ci/run` installs what the checks import and runs `make check`.
@@ -276,7 +279,7 @@ are the only light, so they are driven from `strobe`.
 | flow/ | ORFS configuration, constraints and corner script of the column logic |
 | tuned_column/ | span, noise, trim, trim curve, gain, outb load, power, model, logic and flow benches, deck composition, unit merging, datasheet records (Python) |
 | layout/ | Magic scripts of the drawn blocks |
-| tools/ | writer of the logic's SPICE netlist, trim curve, transfer and datasheet records and plots, row tables, the schematic variant of the column configuration, layout pictures |
+| tools/ | writer of the logic's SPICE netlist, trim curve, transfer and datasheet records and plots, row tables, the schematic variant of the column configuration, layout pictures, thick-oxide spacing check |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | records/ | configuration of the long records |
