@@ -290,8 +290,8 @@ Every figure is held at the three corners given in the following table.
      - low
 
 The figures below come from the ``make check`` run of ``.ci/run`` on a clean
-clone of revision 3021d1e on 2026-12-26, under a path with a capital
-letter and with an empty HOME (exit 0, wall time 1631 s on 8 cores). In
+clone of revision 66d5e03 on 2026-12-26, under a path with a capital
+letter and with an empty HOME (exit 0, wall time 2151 s on 8 cores). In
 that run the pixel, the offset trim array and the comparator are layouts
 extracted by Magic (capacitance only), and the column line, the column
 bias, the clamp and the kit's cells are schematics. That netlist is named
@@ -332,9 +332,8 @@ extracted netlist, the model's trip shift through the model's fit to it.
 ---------------------------
 
 Every row is run once more with every drawn block as its schematic by
-``make schematic-rows`` (revision 5fd9908, whose circuits and benches are
-those of the check run). Both runs are given side by side in the following
-table.
+``make schematic-rows`` (revision 66d5e03, on the clone of the check run,
+2026-12-26). Both runs are given side by side in the following table.
 
 .. include:: records/rows_side_by_side.rst
 
@@ -458,9 +457,9 @@ in the following table. The offset at code 16 is referred to the ramp.
      - 6 to 9
      - 5 to 7
    * - Bias error after trim, worst sample
-     - 1.04 %
-     - 1.28 %
-     - 1.06 %
+     - 1.19 %
+     - 1.10 %
+     - 1.02 %
 
 .. image:: plots/offset_samples.png
    :width: 70 %
@@ -534,7 +533,7 @@ recharges the photodiode while the row stays selected through the
 conversion (section 9). Lines near full scale fail there, and the top codes
 are not reached. The model reaches code 972 there, while on the transistors
 a line that stands 4 codes under full scale at the end of its exposure
-reads 879 (section 9), so the model understates the loss. The residual
+reads 878 (section 9), so the model understates the loss. The residual
 plotted below is taken from each corner's best-fit straight line of code
 against light.
 
@@ -660,7 +659,7 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
      - Best figure
      - Reason
    * - Reset off current at the window floor (at most 0.3 pA)
-     - 4.23 pA at ff_hot; 12.24 pA at ff 1.62 V 70 C
+     - 4.24 pA at ff_hot; 12.24 pA at ff 1.62 V 70 C
      - The lvt reset device's subthreshold current at 70 C. A reset drain of
        0.70 and 0.75 V and a 1 um reset channel were tried and lost the
        swing window elsewhere. The model carries the leakage from its fit
@@ -668,7 +667,7 @@ in the following table. Each stays in ``signoff/pending``, which CI prints.
        70 C, is the next step. At ff_hot lines near full scale lose up to
        139 LSB, because a bright line relaxes before its decision. In the
        convert bench of the check run the line that stands 4 codes under
-       full scale at the end of its exposure reads 879 there. The same line
+       full scale at the end of its exposure reads 878 there. The same line
        loses 14 LSB at tt (code 1007), where its photodiode stands just
        below ground, and 10 LSB at sf 1.62 V 0 C in the crossings record.
    * - Mid-scale column drift over the conversion (at most 1 LSB)

@@ -468,3 +468,10 @@ revision 50a40dc, after-figures from the clean-clone run of revision
        with ``over`` set; relaxing, it ends below, ``over`` clear.
      - Datasheet 3.1 states the condition.
      - No row; a review run at tt read 1010 (Design failures, section 2).
+   * - 7.10
+     - The pixel's tap stood 0.160 um, and the select diffusion 0.175 um,
+       from the follower's thick-oxide marker, under the 0.18 um of
+       diff/tap.23; the check's DRC passed.
+     - Both moved to 0.185 um; ``make thick-oxide`` checks the spacing.
+     - ``make thick-oxide``, clean-clone run of revision 66d5e03; test
+       ``test_planted_tap_spacing_is_found``.

@@ -43,9 +43,9 @@ filtered gate is settled when the next line starts.
 ## 1. Results
 
 The tables below give each row with its figure at each corner, from the
-`make check` run of `.ci/run` on a clean clone of revision 3021d1e on
+`make check` run of `.ci/run` on a clean clone of revision 66d5e03 on
 2026-12-26, under /tmp/Checkout/Main (a path with a capital letter) with an
-empty HOME, alone on the machine: exit 0, wall time 1631 s on 8 cores. Its
+empty HOME, alone on the machine: exit 0, wall time 2151 s on 8 cores. Its
 verdicts are SIGNOFF OPEN for the column, where only the pending rows
 column_hold and reset_leakage fail (at ff_hot) and the four planted faults
 are caught, and SIGNOFF PASS for the comparator, the offset trim array and
@@ -63,19 +63,19 @@ The rows of the specification are given in the following table.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| swing | at least 0.3 | V | 0.6394 | 0.5621 | 0.5871 |
-| swing_stretch | at least 0.4 (stretch) | V | 0.6394 | 0.5621 | 0.5871 |
-| offset_trimmed | at most 1 | mV | 0.0244 to 0.5183 | 0.0133 to 0.474 | 0.0111 to 0.537 |
+| swing | at least 0.3 | V | 0.6394 | 0.5622 | 0.5871 |
+| swing_stretch | at least 0.4 (stretch) | V | 0.6394 | 0.5622 | 0.5871 |
+| offset_trimmed | at most 1 | mV | 0.0249 to 0.5184 | 0.0137 to 0.474 | 0.0106 to 0.5367 |
 | offset_sigma | sigma reported (stretch) | mV | 2.937 | 2.926 | 2.993 |
-| bias_trimmed | at most 5 | % | 0.514 | 0.5606 | 0.5337 |
-| bias_trimmed_samples | at most 5 | % | 0.0295 to 1.036 | 0.0113 to 1.283 | 0.0139 to 1.06 |
+| bias_trimmed | at most 5 | % | 0.5141 | 0.5606 | 0.5337 |
+| bias_trimmed_samples | at most 5 | % | 0.0613 to 1.194 | 0.0032 to 1.098 | 0.0155 to 1.018 |
 | decision_delay | at most 300 | ns | 149.5 | 77.5 | 215.8 |
 | readout_noise | at most 600 | uV | 350.8 | 333.5 | 377.2 |
-| reset_noise | reported (stretch) | uV | 620.4 | 581.7 | 662 |
+| reset_noise | reported (stretch) | uV | 620.5 | 581.8 | 662 |
 | power | at most 40 | uW | 18.38 | not run | not run |
-| function_typical | at most 6 | LSB | 0.4826 | not run | not run |
-| function_corners | at most 6 | LSB | 0.4826 | 0.1742 | 0.3492 |
-| model_swing | at most 2 | % | 0.0772 | 0.2363 | 0.1421 |
+| function_typical | at most 6 | LSB | 0.4422 | not run | not run |
+| function_corners | at most 6 | LSB | 0.4422 | 0.1336 | 0.6124 |
+| model_swing | at most 2 | % | 0.0772 | 0.2384 | 0.1421 |
 | logic_bench | at most 0 |  | 0 | not run | not run |
 | logic_reset | at most 0 |  | 0 | not run | not run |
 | flow_setup_slack | at least 0 | ns | 28.25 | not run | not run |
@@ -105,7 +105,7 @@ The column's own rows, from the same run, are given in the following table.
 | over_range_flag | at least 1 |  | 1 | 1 | 1 |
 | over_range_code | at least 1023 |  | 1023 | 1023 | 1023 |
 | lines_valid | at least 7 |  | 7 | 7 | 7 |
-| top_code_error | at most 6 | LSB | 1.242 | 1.174 | 0.6904 |
+| top_code_error | at most 6 | LSB | 1.249 | 1.174 | 0.2806 |
 | top_in_range | at most 0 |  | 0 | 0 | 0 |
 | column_settled | at most 100 | uV | 2.3 | 2.2 | 12.7 |
 | column_hold | at most 1 | LSB | 0.0494 | 0.0236 | 2.108 |
@@ -113,8 +113,8 @@ The column's own rows, from the same run, are given in the following table.
 | offset_nominal | at least -1, at most 1 | mV | -0.485 | -0.3593 | -0.7699 |
 | trim_step | at least 0.8, at most 1 | mV | 0.9082 | 0.8862 | 0.958 |
 | clamp_current | at most 12 | uA | 11.06 | 10.91 | 11.35 |
-| reset_leakage | at most 0.3 | pA | 0.1997 | 0.011 | 4.23 |
-| model_trip_shift | at most 2 | % | 0.0449 | 0.0976 | 0.0413 |
+| reset_leakage | at most 0.3 | pA | 0.2001 | 0.011 | 4.239 |
+| model_trip_shift | at most 2 | % | 0.0447 | 0.097 | 0.0413 |
 | decision_delay_worst | at most 300 | ns | 174 | 80.98 | 253.8 |
 | gain_code_error | at least -2, at most 2 | LSB | 0.134 | 0.22 | 0.1 |
 | pair_headroom | at least 0.15 | V | 0.5221 | 0.2569 | 0.805 |
@@ -185,7 +185,7 @@ that netlist. The following targets make records outside the check.
 | `make power-whole` | kit-cell logic over the whole conversion, charge per clock | about 2.5 hours on one core |
 | `make crossings` | shortest bench of each block, and the gain bench of the clamp and comparator, at four corner crossings (doc/crossings.rst, doc/records/crossings.csv) | 33 minutes on 4 cores beside the check run |
 | `make trim-load` | the comparator's outb load and decision delay at every trim code at one corner (`CORNER`, default tt; doc/records/trim_load.csv) | 18 minutes on 2 cores beside `make trim-curve` |
-| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 17 minutes on 8 cores, with the end of `make transfer` beside it |
+| `make schematic-rows` | every row of the check with every drawn block as its schematic (build/signoff/column-schematic) | 22 minutes on 8 cores, alone (revision 66d5e03) |
 | `make datasheet-tables` | the datasheet's row tables from a finished check run and a finished `make schematic-rows` (doc/records/rows_*.csv and rows_*.rst) | seconds |
 | `make layout-plots` | pictures of the drawn blocks (doc/plots/) | seconds |
 | `make transfer` | the model over every code at tt, ss_cold and ff_hot, with DNL, INL and the highest code read without `over`, and the mid-scale code over 30 mismatch samples (doc/records/transfer.csv, transfer_summary.csv, code_spread.csv) | 50 minutes with three jobs beside the check run |
