@@ -5,8 +5,8 @@
 # The kit's KLayout deck that the sign-off command runs holds no rule on the
 # thick-oxide marker (hvi, 75/20) against diffusion. Magic's rules space thin
 # diffusion from thick diffusion (0.36 um for n diffusion, 0.27 um for a p
-# tap) and not from the marker that Magic draws 0.185 um round the thick, so
-# a tap 0.16 um from the marker passes both. This check stands in for two
+# tap) and not from the marker that Magic draws 0.185 um round thick
+# diffusion, so a tap 0.16 um from the marker passes both. This check stands in for two
 # rules of the kit's periphery rule table:
 #
 #   diff/tap.23   diff or tap outside hvi to hvi               >= 0.18 um
