@@ -414,9 +414,11 @@ in the following table.
        configuration did not change that order, and was reverted.
      - Open. The convert and power minutes went to 60 and 50, three times
        their longest corners of those runs. The run of 0763623 took 2251 s,
-       its convert bench 1285 s at ff_hot, over a third of 60 minutes.
-       Splitting the convert bench's seven lines over two decks would
-       shorten the check's longest path.
+       its convert bench 1285 s at ff_hot, over a third of 60 minutes. The
+       run of afd5b32 took 2128 s, its convert bench 1208 s at ff_hot and
+       its power bench 1029 s, each just over a third of its minutes, and
+       its benches 9168 s together. Splitting the convert bench's seven
+       lines over two decks would shorten the check's longest path.
    * - The outb load read 2.3 fF at code 31 at 1 MHz, and 60 fF below
        100 kHz.
      - 1 MHz sits on the second stage's pole, and below 100 kHz the first
